@@ -1,0 +1,57 @@
+# ==============================================================================
+# Makefile: build, test and bench targets for the Miyal readout macro
+# ==============================================================================
+IVERILOG ?= iverilog
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CORNER   ?= tt
+BUILD    := build
+export PDK_ROOT ?= /opt/pdk
+
+BENCHES  := shutter shutter_fast shutter_leak cds stability wake pd power channel \
+            levelup seqcheck clock_idle
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: build rtl reset-test test pytest signoff channel clean $(BENCHES)
+
+build: rtl
+
+# ---- sequencer for d_cosim ----
+rtl: $(BUILD)/rtl/seq.vvp
+
+$(BUILD)/rtl/seq.vvp: rtl/seq.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# ---- reset test: prints unknown_outputs ----
+reset-test: $(BUILD)/tb/seq_reset.vvp
+	vvp -n $<
+
+$(BUILD)/tb/seq_reset.vvp: rtl/seq.sv tb/seq_reset_tb.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# ---- the main job: whole channel with its sequencer ----
+channel: build
+	$(SIGNOFF) sim signoff/miyal.toml channel --corner $(CORNER)
+
+# ---- one bench at one corner: make cds CORNER=slow_cold ----
+$(filter-out channel,$(BENCHES)): build
+	$(SIGNOFF) sim signoff/miyal.toml $@ --corner $(CORNER)
+
+# ---- tests: build, measurement code, then every configuration whole ----
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "==== signoff/pending ===="; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

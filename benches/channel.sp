@@ -1,0 +1,112 @@
+* ==============================================================================
+* channel.sp: whole channel with sequencer, out-of-window rejection
+* ==============================================================================
+* Four frames: a first frame after power-up, read and discarded because it
+* starts from the operating point and not from a previous power-down; dark;
+* in-window light on pixel 0 with light 3 ns after the close on pixel 1; then
+* the same with the pixels exchanged, so that each pixel is shown to collect
+* and to reject.
+
+.param vref = 2.0
+.param trst = 50n
+.param tw   = 0.7n
+.param tr   = 200p
+.param ipk  = 9.1m
+.param tpw  = 20p
+.param ted  = 5p
+.param tx0  = 300n
+.param tx1  = 2000n
+.param tx2  = 3700n
+.param tx3  = 5400n
+.param tsd  = 100n
+
+.include benches/seq_cosim.inc
+.include ip/column.spice
+.include ip/channel.spice
+.include benches/channel_env.inc
+
+* ---- shutter commands, 3.3 V through 50 ohm ----
+Vdrn  drn_s 0 pwl(0 0
++ {tx0} 0 {tx0+tr} 3.3 {tx0+tw+1.5n} 3.3 {tx0+tw+1.5n+tr} 0
++ {tx1} 0 {tx1+tr} 3.3 {tx1+tw+1.5n} 3.3 {tx1+tw+1.5n+tr} 0
++ {tx2} 0 {tx2+tr} 3.3 {tx2+tw+1.5n} 3.3 {tx2+tw+1.5n+tr} 0
++ {tx3} 0 {tx3+tr} 3.3 {tx3+tw+1.5n} 3.3 {tx3+tw+1.5n+tr} 0)
+Rdrn  drn_s drn 50
+Vsmp  smp_s 0 pwl(0 3.3
++ {tx0} 3.3 {tx0+tr} 0 {tx0+tw} 0 {tx0+tw+tr} 3.3
++ {tx1} 3.3 {tx1+tr} 0 {tx1+tw} 0 {tx1+tw+tr} 3.3
++ {tx2} 3.3 {tx2+tr} 0 {tx2+tw} 0 {tx2+tw+tr} 3.3
++ {tx3} 3.3 {tx3+tr} 0 {tx3+tw} 0 {tx3+tw+tr} 3.3)
+Rsmp  smp_s smp_n 50
+
+* ---- light: mid-window and 3 ns after the close ----
+* 182 fC in 20 ps, a 0.9 V drop of a held-open pixel at tt
+.param tin = {tr/2 + tw/2}
+.param tout = {tw + tr/2 + 3n}
+Ipd0 pd0 0 pwl(0 0
++ {tx2+tin} 0 {tx2+tin+ted} {ipk} {tx2+tin+tpw} {ipk} {tx2+tin+tpw+ted} 0
++ {tx3+tout} 0 {tx3+tout+ted} {ipk} {tx3+tout+tpw} {ipk} {tx3+tout+tpw+ted} 0)
+Ipd1 pd1 0 pwl(0 0
++ {tx2+tout} 0 {tx2+tout+ted} {ipk} {tx2+tout+tpw} {ipk} {tx2+tout+tpw+ted} 0
++ {tx3+tin} 0 {tx3+tin+ted} {ipk} {tx3+tin+tpw} {ipk} {tx3+tin+tpw+ted} 0)
+
+* ---- start after each exposure; hold low ----
+Vstart start_s 0 pwl(0 0
++ {tx0+tsd} 0 {tx0+tsd+0.1n} {vddd} {tx0+tsd+40n} {vddd} {tx0+tsd+40.1n} 0
++ {tx1+tsd} 0 {tx1+tsd+0.1n} {vddd} {tx1+tsd+40n} {vddd} {tx1+tsd+40.1n} 0
++ {tx2+tsd} 0 {tx2+tsd+0.1n} {vddd} {tx2+tsd+40n} {vddd} {tx2+tsd+40.1n} 0
++ {tx3+tsd} 0 {tx3+tsd+0.1n} {vddd} {tx3+tsd+40n} {vddd} {tx3+tsd+40.1n} 0)
+Rstart start_s start 50
+Vhold hold 0 0
+
+.save v(out) v(valid) v(busy)
+
+.control
+tran 20p 6.9u 0 0.5n
+meas tran tv1 when v(valid)=0.5 rise=3
+meas tran tv2 when v(valid)=0.5 rise=4
+meas tran tv3 when v(valid)=0.5 rise=5
+meas tran tv4 when v(valid)=0.5 rise=6
+meas tran tv5 when v(valid)=0.5 rise=7
+meas tran tv6 when v(valid)=0.5 rise=8
+let ts1 = tv1 + 10n
+let ts2 = tv2 + 10n
+let ts3 = tv3 + 10n
+let ts4 = tv4 + 10n
+let ts5 = tv5 + 10n
+let ts6 = tv6 + 10n
+meas tran o1 find v(out) at=$&ts1
+meas tran o2 find v(out) at=$&ts2
+meas tran o3 find v(out) at=$&ts3
+meas tran o4 find v(out) at=$&ts4
+meas tran o5 find v(out) at=$&ts5
+meas tran o6 find v(out) at=$&ts6
+
+* dark-subtracted read-outs; light pulls the output down
+let in0  = o1 - o3
+let out1 = o2 - o4
+let out0 = o1 - o5
+let in1  = o2 - o6
+let rej_a = 100 * abs(out1) / in0
+let rej_b = 100 * abs(out0) / in1
+let reject = rej_a
+if rej_b > rej_a
+  let reject = rej_b
+end
+let smin = in0
+if in1 < in0
+  let smin = in1
+end
+let signal_min_mv = 1000 * smin
+let signal_match_pct = 100 * abs(in0 - in1) / smin
+let in0_mv = 1000 * in0
+let in1_mv = 1000 * in1
+echo "in0_mv = $&in0_mv"
+echo "in1_mv = $&in1_mv"
+echo "reject_a_pct = $&rej_a"
+echo "reject_b_pct = $&rej_b"
+echo "reject_pct = $&reject"
+echo "signal_min_mv = $&signal_min_mv"
+echo "signal_match_pct = $&signal_match_pct"
+.endc
+.end

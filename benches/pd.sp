@@ -1,0 +1,48 @@
+* ==============================================================================
+* pd.sp: supply current in power-down after a frame
+* ==============================================================================
+
+.param vref = 2.0
+.param trst = 50n
+.param tw   = 0.7n
+.param tr   = 200p
+.param tx1  = 300n
+.param tsd  = 100n
+
+.include benches/seq_cosim.inc
+.include ip/column.spice
+.include ip/channel.spice
+.include benches/channel_env.inc
+
+* ---- one dark frame, then idle ----
+Vdrn  drn_s 0 pwl(0 0 {tx1} 0 {tx1+tr} 3.3 {tx1+tw+1.5n} 3.3 {tx1+tw+1.5n+tr} 0)
+Rdrn  drn_s drn 50
+Vsmp  smp_s 0 pwl(0 3.3 {tx1} 3.3 {tx1+tr} 0 {tx1+tw} 0 {tx1+tw+tr} 3.3)
+Rsmp  smp_s smp_n 50
+Ipd0  pd0 0 0
+Ipd1  pd1 0 0
+Vstart start_s 0 pwl(0 0 {tx1+tsd} 0 {tx1+tsd+0.1n} {vddd} {tx1+tsd+40n} {vddd} {tx1+tsd+40.1n} 0)
+Rstart start_s start 50
+Vhold hold 0 0
+
+.save i(Vvdd) i(Vvdrv) i(Vvddd) v(busy)
+
+.control
+tran 20p 4u 0 0.5n
+* the frame must have run and ended before the idle window
+meas tran tend when v(busy)=0.5 fall=1
+meas tran i_vdd   avg i(Vvdd)  from=3u to=4u
+meas tran i_vdrv  avg i(Vvdrv) from=3u to=4u
+meas tran i_vddd  avg i(Vvddd) from=3u to=4u
+let ipd_vdd_ua  = -1e6 * i_vdd
+let ipd_vdrv_ua = -1e6 * i_vdrv
+let ipd_vddd_ua = -1e6 * i_vddd
+let ipd_ua = ipd_vdd_ua + ipd_vdrv_ua + ipd_vddd_ua
+let tend_us = 1e6 * tend
+echo "frame_end_us = $&tend_us"
+echo "ipd_vdd_ua = $&ipd_vdd_ua"
+echo "ipd_vdrv_ua = $&ipd_vdrv_ua"
+echo "ipd_vddd_ua = $&ipd_vddd_ua"
+echo "ipd_ua = $&ipd_ua"
+.endc
+.end

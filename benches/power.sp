@@ -1,0 +1,46 @@
+* ==============================================================================
+* power.sp: active power over one frame, exposure to end of read-out
+* ==============================================================================
+
+.param vref = 2.0
+.param trst = 50n
+.param tw   = 0.7n
+.param tr   = 200p
+.param ipk  = 9.1m
+.param tpw  = 20p
+.param ted  = 5p
+.param tx1  = 300n
+.param tsd  = 100n
+
+.include benches/seq_cosim.inc
+.include ip/column.spice
+.include ip/channel.spice
+.include benches/channel_env.inc
+
+* ---- one frame with mid-window light on both pixels ----
+.param tin = {tr/2 + tw/2}
+Vdrn  drn_s 0 pwl(0 0 {tx1} 0 {tx1+tr} 3.3 {tx1+tw+1.5n} 3.3 {tx1+tw+1.5n+tr} 0)
+Rdrn  drn_s drn 50
+Vsmp  smp_s 0 pwl(0 3.3 {tx1} 3.3 {tx1+tr} 0 {tx1+tw} 0 {tx1+tw+tr} 3.3)
+Rsmp  smp_s smp_n 50
+Ipd0  pd0 0 pwl(0 0 {tx1+tin} 0 {tx1+tin+ted} {ipk} {tx1+tin+tpw} {ipk} {tx1+tin+tpw+ted} 0)
+Ipd1  pd1 0 pwl(0 0 {tx1+tin} 0 {tx1+tin+ted} {ipk} {tx1+tin+tpw} {ipk} {tx1+tin+tpw+ted} 0)
+Vstart start_s 0 pwl(0 0 {tx1+tsd} 0 {tx1+tsd+0.1n} {vddd} {tx1+tsd+40n} {vddd} {tx1+tsd+40.1n} 0)
+Rstart start_s start 50
+Vhold hold 0 0
+
+* supply power as a node, so that the average is one meas
+Bpow pow 0 v=-(v(vdd_s)*i(Vvdd) + v(vdrv_s)*i(Vvdrv) + v(vddd_s)*i(Vvddd))
+.save v(pow) v(busy)
+
+.control
+tran 20p 2.2u 0 0.5n
+meas tran t0 when v(busy)=0.5 rise=1
+meas tran t1 when v(busy)=0.5 fall=1
+meas tran pav avg v(pow) from=290n to=$&t1
+let p_mw = 1000 * pav
+let frame_us = 1e6 * (t1 - 290n)
+echo "frame_us = $&frame_us"
+echo "p_mw = $&p_mw"
+.endc
+.end

@@ -1,0 +1,10 @@
+Miyal shutter response: 20 ps light pulse swept across a 0.7 ns command window
+* ==============================================================================
+* shutter.sp: shutter response at the 0.7 ns command window
+* ==============================================================================
+
+.param   tw          = 0.7n
+.csparam sweep_first = 100p
+.csparam sweep_step  = 100p
+
+.include benches/shutter_sweep.inc

@@ -1,0 +1,10 @@
+Miyal shutter response: 20 ps light pulse swept across a 0.25 ns command window
+* ==============================================================================
+* shutter_fast.sp: shutter response at the 0.25 ns command window
+* ==============================================================================
+
+.param   tw          = 0.25n
+.csparam sweep_first = 200p
+.csparam sweep_step  = 50p
+
+.include benches/shutter_sweep.inc

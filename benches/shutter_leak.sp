@@ -1,0 +1,158 @@
+Miyal shutter leak: light 3 ns before the opening and after the closing
+* ==============================================================================
+* shutter_leak.sp: out-of-window charge against the peak in-window charge
+* ==============================================================================
+* Each run writes one line to shutter_points.txt (run kind, pulse time after the
+* opening command, both storage nodes at the read time); meas/shutter.py leak
+* turns them into before_pct and after_pct. The pulses land 3 ns before M1's
+* turn-off and 3 ns after M2's turn-off, both taken from the dark run at the
+* switch threshold. An optional last run puts ten times the full-scale charge
+* before the opening.
+
+.include ip/column.spice
+
+* ---- frame -------------------------------------------------------------------
+.param tedge  = 200p        $ command edges
+.param vcmd   = 3.3         $ command level at the pins
+.param trst   = 1n          $ reset released: sn armed at VDD
+.param topen  = 4.5n        $ drn rises and smp_n falls at the pins
+.param tw     = 0.7n        $ command window, drn rise to smp_n rise
+.param tskew  = 0
+.param tdrain = {topen+tw+1.2n}
+.param tread  = {topen+tw+4.5n}
+.param hold   = 0           $ 1 keeps the pixel open to the read (held-open reference)
+
+* ---- light -------------------------------------------------------------------
+* 182 fC in 20 ps: a 0.9 V drop of a held-open pixel at tt.
+.param qlight = 182f
+.param qon    = 0           $ light in full-scale units
+.param tp     = 0
+.param ipeak  = {qon*qlight/20p}
+
+* ---- supplies ----------------------------------------------------------------
+VVDD  vdd_s  0 {vdd}
+RVDD  vdd_s  vdd_l 1
+LVDD  vdd_l  vdd   1n
+VVDRV vdrv_s 0 {vdd}
+RVDRV vdrv_s vdrv_l 1
+LVDRV vdrv_l vdrv  1n
+
+* ---- commands ----------------------------------------------------------------
+VDRN  drn_s  0 pwl(0 0 {topen} 0 {topen+tedge} {vcmd} {tdrain+hold*1u} {vcmd} {tdrain+hold*1u+tedge} 0)
+RDRN  drn_s  drn 50
+VSMP  smp_s  0 pwl(0 {vcmd} {topen+tskew} {vcmd} {topen+tskew+tedge} 0 {topen+tw+hold*1u} 0 {topen+tw+hold*1u+tedge} {vcmd})
+RSMP  smp_s  smp_n 50
+VPRST prst_s 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
+RPRST prst_s prst_n 50
+VRSEL rsel_s 0 {vdd}
+RRSEL rsel_s rsel_n 50
+
+* ---- driver and column -------------------------------------------------------
+XPRE  vdrv 0 drn smp_n y1 y2 shdrv_pre
+XOUT  vdrv 0 y1 y2 g1 g2 shdrv_out
+XCOL  vdd 0 g1 g2 prst_n prst_n rsel_n rsel_n col pd0 pd1 column
+ICOL  col  0 30u
+
+* ---- light pulses into both live photodiodes ---------------------------------
+ILIGHT0 pd0 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
+ILIGHT1 pd1 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
+
+* ---- switch threshold reference ----------------------------------------------
+* A copy of M1 at 100 nA x W/L; its VSG is the level at which the bench counts
+* M1 off and M2 on.
+IVT   vt_g 0 0.8u
+XVT   vt_g vt_g vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
+
+.csparam topen={topen}
+.csparam tw={tw}
+.csparam tread={tread}
+.csparam tstop={tread+50p}
+
+.save v(xcol.xlive.sn0) v(xcol.xlive.sn1) v(pd0) v(pd1) v(xcol.g1_16) v(xcol.g2_16)
+.save v(g1) v(g2) v(y1) v(y2) v(vdrv) v(vdd) v(drn) v(smp_n) v(vt_g) v(col)
+
+.control
+set num_threads=1
+shell rm -f shutter_points.txt
+let vgs_max = 0
+let vgd_max = 0
+let nwindow = 5
+* The over-range run stalls ngspice at slow_hot (pd far below ground on the
+* kit diode), so CI leaves it out; set with_overrange to 1 to record it.
+let with_overrange = 0
+let tp_list = vector(nwindow + 4)
+let tp_before = 0
+let tp_after  = 0
+
+* ---- runs --------------------------------------------------------------------
+* kind 0 dark, 1 in-window points, 4 before, 5 after, 6 ten times full scale before
+let run = 0
+let nrun = nwindow + 3 + with_overrange
+while run < nrun
+  let kind = 1
+  let qon = 1
+  let tpnow = 400p + (run - 1)*100p
+  if run = 0
+    let kind = 0
+    let qon = 0
+    let tpnow = 0
+  end
+  if run = nwindow + 1
+    let kind = 4
+    let tpnow = tp_before
+  end
+  if run = nwindow + 2
+    let kind = 5
+    let tpnow = tp_after
+  end
+  if run = nwindow + 3
+    let kind = 6
+    let qon = 10
+    let tpnow = tp_before
+  end
+  alterparam qon = $&qon
+  alterparam tp = $&tpnow
+  reset
+  tran 2p $&tstop
+  meas tran sn0 find v(xcol.xlive.sn0) at=$&tread
+  meas tran sn1 find v(xcol.xlive.sn1) at=$&tread
+  echo "$&kind $&tpnow $&sn0 $&sn1" >> shutter_points.txt
+  if run = 0
+    let t_arm = topen - 100p
+    meas tran vlevel find v(vt_g) at=$&t_arm
+    meas tran toff when v(xcol.g1_16)=$&vlevel rise=1
+    meas tran tclose when v(xcol.g2_16)=$&vlevel rise=1
+    let const.tp_before = toff - 3n - topen
+    let const.tp_after = tclose + 3n - topen
+  end
+  let a = vecmax(abs(v(xcol.g2_16) - v(pd0)))
+  let b = vecmax(abs(v(xcol.g1_16) - v(vdd)))
+  if b > a
+    let a = b
+  end
+  if a > const.vgs_max
+    let const.vgs_max = a
+  end
+  let a = vecmax(abs(v(xcol.g2_16) - v(xcol.xlive.sn0)))
+  let b = vecmax(abs(v(xcol.g1_16) - v(pd0)))
+  if b > a
+    let a = b
+  end
+  if a > const.vgd_max
+    let const.vgd_max = a
+  end
+  destroy all
+  let run = run + 1
+end
+
+* ---- figures -----------------------------------------------------------------
+setplot const
+let before_ns = tp_before*1e9
+let after_ns = tp_after*1e9
+echo "pulse_before_ns = $&before_ns"
+echo "pulse_after_ns = $&after_ns"
+echo "vgs_max_v = $&vgs_max"
+echo "vgd_max_v = $&vgd_max"
+.endc
+
+.end

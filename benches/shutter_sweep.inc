@@ -1,0 +1,244 @@
+* ==============================================================================
+* shutter_sweep.inc: shutter response sweep over both live pixels
+* ==============================================================================
+* The including deck sets the command window tw and the coarse sweep grid
+* (sweep_first, sweep_step). Each run writes one line to shutter_points.txt
+* (run kind, pulse time after the opening command, both storage nodes at the
+* read time); meas/shutter.py turns them into fwhm_ns and peak_pct. Every
+* response is a difference from the dark run of the same commands, corner and
+* read time.
+
+.include ip/column.spice
+
+* ---- frame -------------------------------------------------------------------
+.param tedge  = 200p        $ command edges
+.param vcmd   = 3.3         $ command level at the pins
+.param trst   = 1n          $ reset released: sn armed at VDD
+.param topen  = 2.5n        $ drn rises and smp_n falls at the pins
+.param tskew  = 0           $ smp_n fall moved against drn rise (design review D1 only)
+.param tdrain = {topen+tw+1.2n}
+.param tread  = {tdrain+0.8n}
+.param hold   = 0           $ 1 keeps the pixel open to the read (held-open reference)
+
+* ---- light -------------------------------------------------------------------
+* 182 fC in 20 ps: a 0.9 V drop of a held-open pixel at tt.
+.param qlight = 182f
+.param qon    = 0
+.param tp     = 0
+.param ipeak  = {qon*qlight/20p}
+
+* ---- supplies ----------------------------------------------------------------
+VVDD  vdd_s  0 {vdd}
+RVDD  vdd_s  vdd_l 1
+LVDD  vdd_l  vdd   1n
+VVDRV vdrv_s 0 {vdd}
+RVDRV vdrv_s vdrv_l 1
+LVDRV vdrv_l vdrv  1n
+
+* ---- commands ----------------------------------------------------------------
+VDRN  drn_s  0 pwl(0 0 {topen} 0 {topen+tedge} {vcmd} {tdrain+hold*1u} {vcmd} {tdrain+hold*1u+tedge} 0)
+RDRN  drn_s  drn 50
+VSMP  smp_s  0 pwl(0 {vcmd} {topen+tskew} {vcmd} {topen+tskew+tedge} 0 {topen+tw+hold*1u} 0 {topen+tw+hold*1u+tedge} {vcmd})
+RSMP  smp_s  smp_n 50
+VPRST prst_s 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
+RPRST prst_s prst_n 50
+VRSEL rsel_s 0 {vdd}
+RRSEL rsel_s rsel_n 50
+
+* ---- driver and column -------------------------------------------------------
+XPRE  vdrv 0 drn smp_n y1 y2 shdrv_pre
+XOUT  vdrv 0 y1 y2 g1 g2 shdrv_out
+XCOL  vdd 0 g1 g2 prst_n prst_n rsel_n rsel_n col pd0 pd1 column
+ICOL  col  0 30u
+
+* ---- light pulses into both live photodiodes ---------------------------------
+ILIGHT0 pd0 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
+ILIGHT1 pd1 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
+
+* ---- switch threshold reference ----------------------------------------------
+* A copy of M1 at 100 nA x W/L; its VSG is the level at which the bench counts
+* M1 off and M2 on.
+IVT   vt_g 0 0.8u
+XVT   vt_g vt_g vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
+
+.csparam topen={topen}
+.csparam tw={tw}
+.csparam tread={tread}
+.csparam tstop={tread+50p}
+
+.save v(xcol.xlive.sn0) v(xcol.xlive.sn1) v(pd0) v(pd1) v(xcol.g1_16) v(xcol.g2_16)
+.save v(g1) v(g2) v(y1) v(y2) v(vdrv) v(vdd) v(drn) v(smp_n) v(vt_g) v(col)
+
+.control
+set num_threads=1
+shell rm -f shutter_points.txt
+let vgs_max         = 0
+let vgd_max         = 0
+let dark0           = 0
+let dark1           = 0
+let d1_reverse_v    = 0
+let g1_rise_ps      = 0
+let g2_rise_ps      = 0
+let g_delay_diff_ps = 0
+let m2_lag_ps       = 0
+let vdrv_droop_pct  = 0
+let ncoarse = 17
+let nfine   = 4
+let tstep   = sweep_step
+let tfirst  = sweep_first
+let tp_all  = vector(ncoarse + 2*nfine)
+let resp    = vector(ncoarse)
+let const.n = 0
+
+* ---- runs --------------------------------------------------------------------
+* kind 0 dark, 3 held-open dark, 2 held-open with light, 1 sweep point. The
+* coarse points are spaced tstep from tfirst; nfine points then split each
+* coarse interval that holds a half level of the mean response.
+let run = 0
+let nrun = 3 + ncoarse + 2*nfine
+while run < nrun
+  let kind = 1
+  let tpnow = 1n
+  if run = 0
+    let kind = 0
+  end
+  if run = 1
+    let kind = 3
+  end
+  if run = 2
+    let kind = 2
+  end
+  if run >= 3 & run < 3 + ncoarse
+    let tpnow = tfirst + (run - 3)*tstep
+  end
+  if run = 3 + ncoarse
+    let peak = vecmax(resp)
+    let half = peak/2
+    let krise = -1
+    let kfall = -1
+    let i = 0
+    while i < ncoarse - 1
+      if resp[i] < half & resp[i+1] >= half & krise < 0
+        let krise = i
+      end
+      if resp[i] >= half & resp[i+1] < half
+        let kfall = i
+      end
+      let i = i + 1
+    end
+    if krise < 0 | kfall < 0
+      echo "shutter: no half level crossing in the coarse sweep"
+      quit 1
+    end
+  end
+  if run >= 3 + ncoarse
+    let j = run - 3 - ncoarse
+    let kbase = krise
+    if j >= nfine
+      let kbase = kfall
+      let j = j - nfine
+    end
+    let tpnow = tfirst + kbase*tstep + (j + 1)*tstep/(nfine + 1)
+  end
+  let qon = 1
+  let hold = 0
+  if kind = 0 | kind = 3
+    let qon = 0
+  end
+  if kind = 2 | kind = 3
+    let hold = 1
+  end
+  alterparam qon = $&qon
+  alterparam hold = $&hold
+  alterparam tp = $&tpnow
+  reset
+  tran 2p $&tstop
+  meas tran sn0 find v(xcol.xlive.sn0) at=$&tread
+  meas tran sn1 find v(xcol.xlive.sn1) at=$&tread
+  if run = 0
+    let const.dark0 = sn0
+    let const.dark1 = sn1
+  end
+  if run >= 3 & run < 3 + ncoarse
+    let const.resp[run - 3] = (const.dark0 - sn0 + const.dark1 - sn1)/2
+  end
+  echo "$&kind $&tpnow $&sn0 $&sn1" >> shutter_points.txt
+
+* oxide stress over every run
+  let a = vecmax(abs(v(xcol.g1_16) - v(vdd)))
+  let b = vecmax(abs(v(xcol.g2_16) - v(pd0)))
+  let c = vecmax(abs(v(y1) - v(vdrv)))
+  let d = vecmax(abs(v(y2)))
+  let vgs = a
+  if b > vgs
+    let vgs = b
+  end
+  if c > vgs
+    let vgs = c
+  end
+  if d > vgs
+    let vgs = d
+  end
+  let a = vecmax(abs(v(xcol.g1_16) - v(pd0)))
+  let b = vecmax(abs(v(xcol.g2_16) - v(xcol.xlive.sn0)))
+  let c = vecmax(abs(v(y1) - v(g1)))
+  let d = vecmax(abs(v(y2) - v(g2)))
+  let vgd = a
+  if b > vgd
+    let vgd = b
+  end
+  if c > vgd
+    let vgd = c
+  end
+  if d > vgd
+    let vgd = d
+  end
+  if vgs > const.vgs_max
+    let const.vgs_max = vgs
+  end
+  if vgd > const.vgd_max
+    let const.vgd_max = vgd
+  end
+
+* edges, delays and droop from the dark run
+  if run = 0
+    let t_arm = topen - 100p
+    meas tran vpd find v(pd0) at=$&t_arm
+    meas tran vlevel find v(vt_g) at=$&t_arm
+    let t_pre = topen - 50p
+    let t_end = topen + tw + 600p
+    meas tran vdrv0 find v(vdrv) at=$&t_pre
+    meas tran vdrvmin min v(vdrv) from=$&topen to=$&t_end
+    let lo  = 0.1*vdrv0
+    let hi  = 0.9*vdrv0
+    let mid = 0.5*vdrv0
+    meas tran g1r trig v(xcol.g1_16) val=$&lo rise=1 targ v(xcol.g1_16) val=$&hi rise=1
+    meas tran g2r trig v(xcol.g2_16) val=$&lo rise=1 targ v(xcol.g2_16) val=$&hi rise=1
+    meas tran d1 trig v(drn) val=$&mid rise=1 targ v(xcol.g1_16) val=$&mid rise=1
+    meas tran d2 trig v(smp_n) val=$&mid rise=1 targ v(xcol.g2_16) val=$&mid rise=1
+    meas tran toff when v(xcol.g1_16)=$&vlevel rise=1
+    meas tran ton when v(xcol.g2_16)=$&vlevel fall=1
+    let const.d1_reverse_v    = vpd
+    let const.g1_rise_ps      = g1r*1e12
+    let const.g2_rise_ps      = g2r*1e12
+    let const.g_delay_diff_ps = (d2 - d1)*1e12
+    let const.m2_lag_ps       = (ton - toff)*1e12
+    let const.vdrv_droop_pct  = 100*(vdrv0 - vdrvmin)/vdrv0
+  end
+  destroy all
+  let run = run + 1
+end
+
+* ---- figures -----------------------------------------------------------------
+setplot const
+echo "d1_reverse_v = $&d1_reverse_v"
+echo "g1_rise_ps = $&g1_rise_ps"
+echo "g2_rise_ps = $&g2_rise_ps"
+echo "g_delay_diff_ps = $&g_delay_diff_ps"
+echo "m2_lag_ps = $&m2_lag_ps"
+echo "vdrv_droop_pct = $&vdrv_droop_pct"
+echo "vgs_max_v = $&vgs_max"
+echo "vgd_max_v = $&vgd_max"
+.endc
+
+.end

@@ -1,0 +1,133 @@
+.. ==============================================================================
+.. design_review.rst: faults found in the Miyal plan and their fixes
+.. ==============================================================================
+
+Design review
+=============
+
+The plan was reviewed twice before circuit work, by reading the requirements and the plan and
+working concrete cases through them. Nothing was simulated in either review. Each case below held
+for the plan, changed it, and has a test or run in the project. Results of those runs are in
+docs/review.md.
+
+1. First review
+---------------
+
+The table lists the failing case, its severity, the fix made in the plan and the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - With M2 on while armed, a pulse just before the opening shares onto C1 and drains through M1
+       and M2 in series (tau about 0.57 ns at tt). FWHM reaches 1.04 to 1.27 ns and leak before
+       opening 1.8 to 3.6 % at slow_hot.
+     - high
+     - M2 stays off while armed and turns on 0 to 50 ps after M1 turns off, so the leading tail is
+       ln2 R1 Cd.
+     - shutter, shutter_leak; recorded run with M2's turn-on moved 100 ps either way
+   * - D2
+     - Switch injection leaves sn 60 to 85 mV above VDD with no light, so leak figures read the
+       pedestal and the half level moves.
+     - medium
+     - Every shutter figure and its held-open reference are differences from a no-pulse run.
+     - pytest: planted pedestal cancels; a missing no-pulse run fails
+   * - D3
+     - The wake-up reference was a second wake-up read, so slow settling cancelled and the figure
+       could never fail; an ideal IREF edge hid the bias restart.
+     - high
+     - hold and bias_clks inputs; both exposures while powered down; reference read after 10 us of
+       held bias; constant IREF dumped by the bias block.
+     - wake bench; recorded run with bias_clks cut to 2
+   * - D4
+     - A sequencer clocked while idle draws 15 to 20 uA on vddd, and d_cosim draws nothing.
+     - high
+     - Clock gated while idle, start asynchronous, vddd leakage budgeted; the synthesized sequencer
+       joins the pd bench with the flow.
+     - pd bench counts vdd, vdrv and vddd; synthesized sequencer pending
+   * - D5
+     - Kit pin orders: dantenna is (anode, cathode), so "pd to vss" forward-biases D1; the LevelUp's
+       vdd pin is the 1.2 V side.
+     - high
+     - Instance orders fixed in the netlists.
+     - pixel bench prints D1's reverse bias; pd bench prints the vddd current alone
+   * - D6
+     - Hold leakage through M2 and MR at fast_hot gives about 1.4 % INL on pixel 1.
+     - medium
+     - MR long, start within 1 us of the close, droop budget 0.1 % of full scale; read at pixel 1's
+       real hold time.
+     - cds bench at fast_hot prints the hold droop
+   * - D7
+     - 3.6 V exceeds the 3.3 V gate rating of short devices; 1 nH against the driver load rings and
+       droops the supply inside the window.
+     - medium
+     - L of 0.5 um (PMOS) and 0.6 um (NMOS) or more where VDD crosses a gate; the driver on its own
+       pin vdrv with damped decoupling.
+     - shutter bench at fast_hot prints worst abs VGS and VGD and the vdrv droop
+   * - D8
+     - Identical tapers into unequal lines make G2 lag G1 by 30 to 50 ps, so the window grows and
+       moves with corner.
+     - medium
+     - Each taper sized to its own line; delays matched within 10 ps.
+     - shutter bench prints far-row edge times and the G1/G2 delay difference
+   * - D9
+     - Headroom and column settling assumed different followers: a large one overloads col, a small
+       one leaves 0.17 V of headroom.
+     - medium
+     - Follower W/L about 7; load8 models the unselected followers.
+     - cds bench prints col's lowest level and the colsrc margin at slow_cold
+   * - D10
+     - The kit LevelUp's ratio margin is small at ss, 1.08 V, -20 C.
+     - low
+     - Bench it alone at that crossing.
+     - levelup bench at slow_cold, recorded
+   * - D11
+     - A 10x full-scale pulse before opening clamps pd and stresses M2's oxide after closing.
+     - low
+     - Covered by D1 and D7.
+     - recorded over-range run at slow_hot and fast_hot
+
+2. Second review
+----------------
+
+The second review read the plan and the specification again, looking for checks that could pass on a
+broken design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Pixel 0 always had the in-window pulse and pixel 1 the rejected one. A slip that made both
+       read slots select pixel 0 read pixel 0's reset level in slot 1, which is equal in the dark and
+       light frames, so reject_pct was 0 % with pixel 1 never read.
+     - high
+     - The channel bench adds a frame with the pulses exchanged, prints the worse rejection and
+       holds each pixel's in-window reading to a floor and to the other pixel's.
+     - channel bench rows channel_signal and channel_match
+   * - R2
+     - A free-running 50 MHz clock costs more than the power-down budget ahead of any internal
+       clock gate (12 fF of switched capacitance at 1.32 V already takes the 0.8 uA left).
+     - medium
+     - The clock must stop at its source while idle: the sequencer gets an asynchronous clock
+       request set by start, and wake-up counts the clock's restart.
+     - not built yet; listed in signoff/pending
+   * - R3
+     - Extracted pixel and driver could each pass a row of their own while the shutter sweep only
+       ever ran on schematics, so an extracted window above 1.0 ns could be signed off.
+     - high
+     - Once pixel2 and shdrv_out are drawn, the shutter benches run their extracted netlists
+       together in the full column at every corner, and the FWHM and peak rows take that run.
+     - not built yet; listed in signoff/pending

@@ -1,0 +1,59 @@
+* ==============================================================================
+* bias.spice: cascoded bias mirror from IREF with power-down
+* ==============================================================================
+* Every bias is derived from IREF in a chain with no loop (vbnc, then vbp and
+* vbpc, then vbn), so the block has no zero-current state and needs no start-up.
+
+.subckt bias vdd vss iref en vbn vbnc vbp vbpc
+
+* ---- enable complement ----
+XMENP  en_n  en    vdd   vdd  sg13_hv_pmos w=1.0u  l=0.5u ng=1        $ local inverter only
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMENN  en_n  en    vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- IREF into the cascode-gate diode ----
+* MB2 is a quarter of the sink unit's W/L, so vbnc = Vt + 2 Vov and the sinks
+* sit about 0.3 V above vss under their cascodes. MB only lifts the iref pin
+* off vbnc, so the pin can be dumped apart from the bias line.
+XMB    iref  iref  vbnc  vss  sg13_hv_nmos w=2.5u  l=1u   ng=1      $ level shift, any size
++ as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMB2   vbnc  vbnc  vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ unit W/L / 4
++ as=0.43p ad=0.43p ps=3.18u pd=3.18u
+
+* ---- vbp and vbpc references ----
+XMX    vbp   vbnc  vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ copy of MB2, feeds vbp
++ as=0.43p ad=0.43p ps=3.18u pd=3.18u
+XMPC3  vbp   vbpc  p3    vdd  sg13_hv_pmos w=10u   l=0.5u ng=1      $ PMOS cascode unit
++ as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+XMP3   p3    vbp   vdd   vdd  sg13_hv_pmos w=10u   l=1u   ng=1      $ source unit, Vov 0.27 V
++ as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+XMY    vbpc  vbnc  vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ copy of MB2, feeds vbpc
++ as=0.43p ad=0.43p ps=3.18u pd=3.18u
+XMPB   vbpc  vbpc  vdd   vdd  sg13_hv_pmos w=2.5u  l=1.5u ng=1      $ unit W/L / 6, 0.35 V on the sources
++ as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* ---- vbn reference, drain voltage matched to the sinks ----
+XMP1   p1    vbp   vdd   vdd  sg13_hv_pmos w=10u   l=1u   ng=1      $ 10 uA mirrored from MP3
++ as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+XMPC1  vbn   vbpc  p1    vdd  sg13_hv_pmos w=10u   l=0.5u ng=1
++ as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+XMNC0  vbn   vbnc  n0    vss  sg13_hv_nmos w=5u    l=0.6u ng=1      $ NMOS cascode unit, Vov 0.14 V
++ as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+XMN0   n0    vbn   vss   vss  sg13_hv_nmos w=2.5u  l=1u   ng=1      $ sink unit, Vov 0.25 V
++ as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* ---- power-down clamps ----
+* MDB dumps IREF to vss while en is low; the others pull each bias to its off rail.
+XMDB   iref  en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDC   vbnc  en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDN   vbn   en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDP   vbp   en    vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDPC  vbpc  en    vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.ends bias

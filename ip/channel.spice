@@ -1,0 +1,43 @@
+* ==============================================================================
+* channel.spice: gated column-readout channel, top level
+* ==============================================================================
+* Controls ctl0..ctl6 arrive at 1.2 V from the sequencer: bias_en, az, smp,
+* prst0_n, prst1_n, rsel0_n, rsel1_n. drn and smp_n arrive at 3.3 V.
+
+.subckt channel vdd vdrv vddd vss drn smp_n iref vref pd0 pd1
++ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 out
+
+* ---- level shifters (kit pin order: vdd is the 1.2 V side) ----
+Xlu0 vddd vdd vss ctl0 en_l      sg13g2_LevelUp
+Xlu1 vddd vdd vss ctl1 az_l      sg13g2_LevelUp
+Xlu2 vddd vdd vss ctl2 smp_l     sg13g2_LevelUp
+Xlu3 vddd vdd vss ctl3 prst0_l   sg13g2_LevelUp
+Xlu4 vddd vdd vss ctl4 prst1_l   sg13g2_LevelUp
+Xlu5 vddd vdd vss ctl5 rsel0_l   sg13g2_LevelUp
+Xlu6 vddd vdd vss ctl6 rsel1_l   sg13g2_LevelUp
+
+* ---- control routing, about 300 um of Metal2 each ----
+Xren  en_l    en      Rparasitic R=30
+Xraz  az_l    az      Rparasitic R=30
+Xrsmp smp_l   smp     Rparasitic R=30
+Xrp0  prst0_l prst0_n Rparasitic R=150
+Xrp1  prst1_l prst1_n Rparasitic R=150
+Xrs0  rsel0_l rsel0_n Rparasitic R=150
+Xrs1  rsel1_l rsel1_n Rparasitic R=150
+Xcen  en      vss cparasitic c=40f
+Xcaz  az      vss cparasitic c=30f
+Xcsmp smp     vss cparasitic c=30f
+
+* ---- shutter driver, on its own supply pin ----
+Xpre  vdrv vss drn smp_n y1 y2 shdrv_pre
+Xout  vdrv vss y1 y2 g1 g2     shdrv_out
+
+* ---- 128-row column, live pixels at the far end ----
+Xcol  vdd vss g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1 column
+
+* ---- read-out ----
+Xbias vdd vss iref en vbn vbnc vbp vbpc             bias
+Xsrc  vss col vbn vbnc en                           colsrc
+Xcds  vdd vss col vref out az smp en vbn vbnc vbp vbpc cds
+
+.ends channel

@@ -1,0 +1,45 @@
+* ==============================================================================
+* ota.spice: folded-cascode OTA, NMOS input, single-ended
+* ==============================================================================
+* inn is the inverting input. The input pair is NMOS because the inputs sit at
+* VREF = 2.0 V, too close to a 3.0 V supply for a PMOS pair and its tail.
+
+.subckt ota vdd vss inp inn out vbn vbnc vbp vbpc en
+
+* ---- tail, 60 uA ----
+XMTE   t2    en    vss   vss  sg13_hv_nmos w=10u   l=0.6u ng=1      $ enable, 20 mV at 60 uA
++ as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMT    t1    vbn   t2    vss  sg13_hv_nmos w=2.5u  l=1u   ng=1 m=6  $ six sink units
++ as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMTC   tail  vbnc  t1    vss  sg13_hv_nmos w=5u    l=0.6u ng=1 m=6  $ six cascode units
++ as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+
+* ---- input pair ----
+XM1    f1    inp   tail  vss  sg13_hv_nmos w=12u   l=1u   ng=2 m=2  $ gm 0.32 mS at 30 uA
++ as=2.04p ad=1.8p  ps=13.36u pd=12.6u
+XM2    f2    inn   tail  vss  sg13_hv_nmos w=12u   l=1u   ng=2 m=2
++ as=2.04p ad=1.8p  ps=13.36u pd=12.6u
+
+* ---- PMOS sources at the fold, 60 uA each ----
+XMP3   f1    vbp   vdd   vdd  sg13_hv_pmos w=10u   l=1u   ng=1 m=6  $ six source units
++ as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+XMP4   f2    vbp   vdd   vdd  sg13_hv_pmos w=10u   l=1u   ng=1 m=6
++ as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+
+* ---- cascodes, 30 uA each ----
+XMP5   x     vbpc  f1    vdd  sg13_hv_pmos w=15u   l=0.8u ng=1 m=3  $ gain; fold pole far above UGB
++ as=5.1p  ad=5.1p  ps=30.7u pd=30.7u
+XMP6   out   vbpc  f2    vdd  sg13_hv_pmos w=15u   l=0.8u ng=1 m=3
++ as=5.1p  ad=5.1p  ps=30.7u pd=30.7u
+XMN7   x     vbnc  n1    vss  sg13_hv_nmos w=8u    l=1u   ng=1 m=3  $ long for output resistance
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMN8   out   vbnc  n2    vss  sg13_hv_nmos w=8u    l=1u   ng=1 m=3
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* ---- wide-swing mirror, gates on the left branch ----
+XMN9   n1    x     vss   vss  sg13_hv_nmos w=5u    l=1.5u ng=1 m=3  $ Vov 0.2 V, room under vbnc
++ as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+XMN10  n2    x     vss   vss  sg13_hv_nmos w=5u    l=1.5u ng=1 m=3
++ as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+
+.ends ota
