@@ -119,10 +119,10 @@ meas tran valid0_rise when v(valid_hv)=$&half_hv   rise=1
 meas tran valid0_fall when v(valid_hv)=$&half_hv   fall=1
 meas tran valid1_rise when v(valid_hv)=$&half_hv   rise=2
 meas tran valid1_fall when v(valid_hv)=$&half_hv   fall=2
-meas tran sel0_fall   when v(rsel0_n_hv)=$&half_hv fall=1
 meas tran sel0_rise   when v(rsel0_n_hv)=$&half_hv rise=1 td=40n
-meas tran sel1_fall   when v(rsel1_n_hv)=$&half_hv fall=1
+meas tran sel0_fall   when v(rsel0_n_hv)=$&half_hv fall=1 td=40n
 meas tran sel1_rise   when v(rsel1_n_hv)=$&half_hv rise=1 td=40n
+meas tran sel1_fall   when v(rsel1_n_hv)=$&half_hv fall=1 td=40n
 meas tran busy_rise   when v(busy)=$&half_lv       rise=1
 meas tran busy_fall   when v(busy)=$&half_lv       fall=1
 meas tran az_lv_rise  when v(az)=$&half_lv         rise=1
@@ -177,8 +177,8 @@ let sig1_clocks    = (rst1_fall - az1_fall)/period
 let rst1_clocks    = (rst1_rise - rst1_fall)/period
 let rstsmp1_clocks = (smp1_fall - rst1_rise)/period
 let hold1_clocks   = (valid1_fall - valid1_rise)/period
-let sel0_clocks    = (sel0_rise - sel0_fall)/period
-let sel1_clocks    = (sel1_rise - sel1_fall)/period
+let sel0_clocks    = (sel0_fall - sel0_rise)/period
+let sel1_clocks    = (sel1_fall - sel1_rise)/period
 let frame_clocks   = (busy_fall - busy_rise)/period
 let enable_clocks  = (en_fall - en_rise)/period
 
@@ -213,8 +213,8 @@ let expected[8]  = 1
 let expected[9]  = 3
 let expected[10] = 12
 let expected[11] = 1
-let expected[12] = 37
-let expected[13] = 27
+let expected[12] = 27
+let expected[13] = 37
 let expected[14] = 64
 let expected[15] = 64
 let off = abs(seen - expected) ge 0.25

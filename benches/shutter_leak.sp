@@ -44,14 +44,14 @@ VSMP  smp_s  0 pwl(0 {vcmd} {topen+tskew} {vcmd} {topen+tskew+tedge} 0 {topen+tw
 RSMP  smp_s  smp_n 50
 VPRST prst_s 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 RPRST prst_s prst_n 50
-VRSEL rsel_s 0 {vdd}
+* rows stay selected while idle, with the column sink off
+VRSEL rsel_s 0 0
 RRSEL rsel_s rsel_n 50
 
 * ---- driver and column -------------------------------------------------------
 XPRE  vdrv 0 drn smp_n y1 y2 shdrv_pre
 XOUT  vdrv 0 y1 y2 g1 g2 shdrv_out
 XCOL  vdd 0 g1 g2 prst_n prst_n rsel_n rsel_n col pd0 pd1 column
-ICOL  col  0 30u
 
 * ---- light pulses into both live photodiodes ---------------------------------
 ILIGHT0 pd0 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)

@@ -182,6 +182,12 @@ module seq (
       start_pending <= start_pending_next;
     end
 
+  // Row selects
+  // Both rows stay selected while idle or arming, with the column sink off, so
+  // no follower drain floats. A drain left floating sinks towards col, and its
+  // return to VDD at the next select kicks the storage node through the
+  // follower's gate-drain capacitance by a level-dependent 25 mV.
+
   // Registered outputs
   // Each output is decoded from the next phase and loaded on the same edge as
   // the phase register, so the pins come straight from flops.
@@ -197,7 +203,7 @@ module seq (
       az      <= 1'b0;
       smp     <= 1'b0;
       prst_n  <= 2'b11;
-      rsel_n  <= 2'b11;
+      rsel_n  <= 2'b00;
       valid   <= 1'b0;
       busy    <= 1'b0;
     end else begin
@@ -209,8 +215,9 @@ module seq (
                      ((phase_next == RST) && (pixel_next == 1'b0)));
       prst_n[1] <= ~((phase_next == ARM) ||
                      ((phase_next == RST) && (pixel_next == 1'b1)));
-      rsel_n[0] <= ~((phase_next == BIAS) || (reading_next && (pixel_next == 1'b0)));
-      rsel_n[1] <= ~(reading_next && (pixel_next == 1'b1));
+      rsel_n[0] <= ~(!frame_next || (phase_next == BIAS) ||
+                     (reading_next && (pixel_next == 1'b0)));
+      rsel_n[1] <= ~(!frame_next || (reading_next && (pixel_next == 1'b1)));
       valid     <= (phase_next == HOLD);
       busy      <= frame_next;
     end
