@@ -87,8 +87,19 @@ let in0  = o1 - o3
 let out1 = o2 - o4
 let out0 = o1 - o5
 let in1  = o2 - o6
-let rej_a = 100 * abs(out1) / in0
-let rej_b = 100 * abs(out0) / in1
+* a dead pixel reads no in-window signal: keep the ratios finite so that the
+* rows fail on their figures instead of voiding the run
+let floor = 1u
+let den0 = in0
+if den0 < floor
+  let den0 = floor
+end
+let den1 = in1
+if den1 < floor
+  let den1 = floor
+end
+let rej_a = 100 * abs(out1) / den0
+let rej_b = 100 * abs(out0) / den1
 let reject = rej_a
 if rej_b > rej_a
   let reject = rej_b
@@ -98,7 +109,11 @@ if in1 < in0
   let smin = in1
 end
 let signal_min_mv = 1000 * smin
-let signal_match_pct = 100 * abs(in0 - in1) / smin
+let sden = smin
+if sden < floor
+  let sden = floor
+end
+let signal_match_pct = 100 * abs(in0 - in1) / sden
 let in0_mv = 1000 * in0
 let in1_mv = 1000 * in1
 echo "in0_mv = $&in0_mv"

@@ -1,0 +1,100 @@
+# Miyal
+
+Miyal is a column-readout macro for a gated global-shutter imager on IHP SG13G2. Each pixel is a
+two-switch gated pixel: a drain switch M1 holds the photodiode at VDD until the window opens, and a
+sampling switch M2 shares the photodiode's charge onto a storage capacitor C1 until the window closes.
+The window is set by the edges of a tapered shutter driver, so a 0.7 ns command gives a shutter
+response of about 0.75 ns. A cascoded column sink, an auto-zeroed CDS amplifier on a folded-cascode
+OTA and a readout and wake-up sequencer read both pixels of a frame and power the channel down
+between frames.
+
+The circuits are hand-written SPICE on the kit's sg13_hv devices at 3.0 to 3.6 V, with the sequencer
+in SystemVerilog on the 1.2 V side. This release is the first whole channel on transistors, judged on
+schematics with estimated wire loads. The layout, the real-number model and the sequencer's flow are
+not built yet (section 5).
+
+## 1. Block diagram
+
+```
+ drn   ->[shdrv_pre]->[shdrv_out]-> G1 --+------ ... ------+    (vdrv, damped decoupling)
+ smp_n ->[shdrv_pre]->[shdrv_out]-> G2 --|------ ... ------|
+                                      [load8] x15, six idle rows, [pixel2] at the far end
+ light -> pd0, pd1                                                  |
+ col <-------------------------------------------------------- follower sources
+  |--[colsrc]          iref ->[bias]-> vbn vbnc vbp vbpc
+  |--[cds: Cs, Cf, switches]--[ota]--> out (1 pF next stage)
+ seq (1.2 V) -> sg13g2_LevelUp x7 -> bias_en az smp prst0_n prst1_n rsel0_n rsel1_n
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Getting started
+
+On a machine with the tools listed in section 4, two commands set up and run Miyal:
+
+```
+make channel     # the whole channel with its sequencer, at typical (CORNER=slow_cold etc.)
+make test        # builds from source, runs the measurement tests, then signoff on signoff/*.toml
+```
+
+`make BENCH CORNER=NAME` runs one bench at one corner, for example `make cds CORNER=fast_hot`.
+`.ci/run` installs the Python packages and calls `make test`.
+
+## 4. Tools
+
+Miyal needs ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (its libvvp), the IHP SG13G2 kit
+under PDK_ROOT (default /opt/pdk), python3 with numpy, scipy and pytest, and `signoff`, the
+project's sign-off command. `signoff run` judges every row of the specification at every corner and
+prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+that failed stands in signoff/pending, which `make test` prints after the run.
+
+## 5. What is not built yet
+
+signoff/pending lists every row not met and every part not built, with its figure or reason. The
+parts not built are the drawn core (pixel2 and shdrv_out) and its extraction, the real-number model
+with its noise estimate and fit, the model's logic bench, the OpenROAD flow of the sequencer, the
+sequencer's clock gate and clock request, and the planted faults.
+
+## 6. Ports
+
+The channel's ports are listed below.
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | pixels, column, bias, column sink, CDS amplifier |
+| vdrv | supply | as vdd | shutter driver, on its own pin |
+| vddd | supply | 1.08 to 1.32 V | level shifters' input side |
+| vss | supply | 0 V | ground and substrate |
+| drn | in | 3.3 V | drain command: rising edge opens the window |
+| smp_n | in | 3.3 V | sample command: falls with drn, rising edge closes the window |
+| iref | in | 10 uA | reference current from the chip's generator |
+| vref | in | 2.0 V | CDS reference, through 10 kohm, decoupled inside |
+| pd0, pd1 | in | | the live photodiodes' cathodes (light in the benches) |
+| ctl0 .. ctl6 | in | 1.2 V | bias_en, az, smp, prst0_n, prst1_n, rsel0_n, rsel1_n from seq |
+| out | out | vref down to vref - 1 V | CDS output, valid during seq's valid |
+
+The sequencer's ports are listed below; it runs at 50 MHz.
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | clock and asynchronous reset |
+| start | in | asynchronous; a rising edge starts a frame's readout |
+| hold | in | keeps the bias on while idle |
+| bias_clks[7:0] | in | bias settling clocks before the first read (10) |
+| bias_en, az, smp | out | bias enable, CDS auto-zero, CDS sample switch |
+| prst_n[1:0], rsel_n[1:0] | out | storage reset and row select of each pixel |
+| valid, busy | out | output valid (one clock a pixel), frame in progress |
+
+## 7. Tree
+
+| path | contents |
+|---|---|
+| ip/ | one SPICE subcircuit a block; column and channel are levels |
+| rtl/seq.sv | sequencer |
+| benches/ | ngspice decks, one a bench |
+| meas/ | measurement scripts run after the decks, with tests in tests/ |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/design_review.rst | faults found in the plan and their fixes |
+| docs/ | review results and design failures |
