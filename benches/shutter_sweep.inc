@@ -81,6 +81,10 @@ let g1_rise_ps      = 0
 let g2_rise_ps      = 0
 let g_delay_diff_ps = 0
 let m2_lag_ps       = 0
+let g2_low_v        = 0
+let g2_edges        = 0
+let g2_delay        = 0
+let m2_opens        = 0
 let vdrv_droop_pct  = 0
 let ncoarse = 17
 let nfine   = 4
@@ -126,9 +130,28 @@ while run < nrun
       end
       let i = i + 1
     end
+* A window too short for M2 to open leaves no half level crossing. The fine
+* points then go either side of the largest point, so that the run still ends
+* and the measurement reports what was collected.
     if krise < 0 | kfall < 0
       echo "shutter: no half level crossing in the coarse sweep"
-      quit 1
+      let kpeak = 0
+      let i = 0
+      while i < ncoarse
+        if resp[i] >= peak
+          let kpeak = i
+        end
+        let i = i + 1
+      end
+      let krise = kpeak - 1
+      if krise < 0
+        let krise = 0
+      end
+      let kfall = krise + 1
+      if kfall > ncoarse - 2
+        let kfall = ncoarse - 2
+        let krise = kfall - 1
+      end
     end
   end
   if run >= 3 + ncoarse
@@ -213,17 +236,31 @@ while run < nrun
     let hi  = 0.9*vdrv0
     let mid = 0.5*vdrv0
     meas tran g1r trig v(xcol.g1_16) val=$&lo rise=1 targ v(xcol.g1_16) val=$&hi rise=1
-    meas tran g2r trig v(xcol.g2_16) val=$&lo rise=1 targ v(xcol.g2_16) val=$&hi rise=1
     meas tran d1 trig v(drn) val=$&mid rise=1 targ v(xcol.g1_16) val=$&mid rise=1
-    meas tran d2 trig v(smp_n) val=$&mid rise=1 targ v(xcol.g2_16) val=$&mid rise=1
     meas tran toff when v(xcol.g1_16)=$&vlevel rise=1
-    meas tran ton when v(xcol.g2_16)=$&vlevel fall=1
     let const.d1_reverse_v    = vpd
     let const.g1_rise_ps      = g1r*1e12
-    let const.g2_rise_ps      = g2r*1e12
-    let const.g_delay_diff_ps = (d2 - d1)*1e12
-    let const.m2_lag_ps       = (ton - toff)*1e12
     let const.vdrv_droop_pct  = 100*(vdrv0 - vdrvmin)/vdrv0
+
+* G2 measures only where G2 reached their levels: in a short window it may
+* never fall through M2's threshold, and a failed measure would void the run.
+    let g2low = vecmin(v(xcol.g2_16))
+    let const.g2_low_v = g2low
+    if g2low < lo
+      meas tran g2r trig v(xcol.g2_16) val=$&lo rise=1 targ v(xcol.g2_16) val=$&hi rise=1
+      let const.g2_rise_ps = g2r*1e12
+      let const.g2_edges = 1
+    end
+    if g2low < mid
+      meas tran d2 trig v(smp_n) val=$&mid rise=1 targ v(xcol.g2_16) val=$&mid rise=1
+      let const.g_delay_diff_ps = (d2 - d1)*1e12
+      let const.g2_delay = 1
+    end
+    if g2low < vlevel
+      meas tran ton when v(xcol.g2_16)=$&vlevel fall=1
+      let const.m2_lag_ps = (ton - toff)*1e12
+      let const.m2_opens = 1
+    end
   end
   destroy all
   let run = run + 1
@@ -233,9 +270,23 @@ end
 setplot const
 echo "d1_reverse_v = $&d1_reverse_v"
 echo "g1_rise_ps = $&g1_rise_ps"
-echo "g2_rise_ps = $&g2_rise_ps"
-echo "g_delay_diff_ps = $&g_delay_diff_ps"
-echo "m2_lag_ps = $&m2_lag_ps"
+echo "g2_low_v = $&g2_low_v"
+echo "m2_opens = $&m2_opens"
+if g2_edges = 1
+  echo "g2_rise_ps = $&g2_rise_ps"
+else
+  echo "shutter: G2 never fell below 10%, so g2_rise_ps is not measured"
+end
+if g2_delay = 1
+  echo "g_delay_diff_ps = $&g_delay_diff_ps"
+else
+  echo "shutter: G2 never fell below half, so g_delay_diff_ps is not measured"
+end
+if m2_opens = 1
+  echo "m2_lag_ps = $&m2_lag_ps"
+else
+  echo "shutter: G2 never crossed M2's threshold, so M2 stayed off and m2_lag_ps is not measured"
+end
 echo "vdrv_droop_pct = $&vdrv_droop_pct"
 echo "vgs_max_v = $&vgs_max"
 echo "vgd_max_v = $&vgd_max"

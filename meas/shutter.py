@@ -18,6 +18,10 @@ import numpy as np
 DARK, SWEEP, OPEN, OPEN_DARK, BEFORE, AFTER, OVER = range(7)
 PIXELS = 2
 
+# A sweep whose largest response stays under this fraction of the held-open
+# response is counted as no response (M2 never opened): peak 0, no width.
+NO_RESPONSE = 0.01
+
 
 class PointsError(Exception):
     pass
@@ -91,12 +95,21 @@ def shutter_figures(points):
     times, sn = sweep(points)
     widths, peaks = [], []
     for pixel in range(PIXELS):
-        width, peak = fwhm(times, dark[pixel] - sn[:, pixel])
+        response = dark[pixel] - sn[:, pixel]
+        if np.max(np.abs(response)) < NO_RESPONSE * held[pixel]:
+            widths.append(None)
+            peaks.append(0.0)
+            continue
+        width, peak = fwhm(times, response)
         widths.append(width)
         peaks.append(100 * peak / held[pixel])
-    figures = {"fwhm_ns": max(widths) * 1e9, "peak_pct": min(peaks)}
+    figures = {"peak_pct": min(peaks)}
+    if all(width is not None for width in widths):
+        figures["fwhm_ns"] = max(widths) * 1e9
+    figures["responding_pixels"] = sum(width is not None for width in widths)
     for pixel in range(PIXELS):
-        figures["fwhm_pixel%d_ns" % pixel] = widths[pixel] * 1e9
+        if widths[pixel] is not None:
+            figures["fwhm_pixel%d_ns" % pixel] = widths[pixel] * 1e9
         figures["peak_pixel%d_pct" % pixel] = peaks[pixel]
         figures["held_open_pixel%d_v" % pixel] = held[pixel]
     return figures
@@ -132,6 +145,8 @@ def main(argv):
     except PointsError as error:
         print("shutter: %s" % error, file=sys.stderr)
         return 1
+    if mode == "sweep" and "fwhm_ns" not in figures:
+        print("shutter: a pixel shows no response in the sweep, so fwhm_ns is not defined", file=sys.stderr)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     return 0

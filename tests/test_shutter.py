@@ -68,6 +68,26 @@ def test_inverted_response_fails():
         shutter.shutter_figures(data)
 
 
+# Sweep points all at the dark level but one of 0.1 mV: M2 never opened.
+def test_closed_shutter_reads_zero():
+    figures = shutter.shutter_figures(points("shutter_closed.txt"))
+    assert figures["peak_pct"] == 0
+    assert figures["responding_pixels"] == 0
+    assert "fwhm_ns" not in figures
+
+
+def test_one_closed_pixel_gives_no_width():
+    data = points("shutter_box.txt")
+    dark = data[data[:, 0] == shutter.DARK][0, 2:]
+    sweep = data[:, 0] == shutter.SWEEP
+    data[sweep, 3] = dark[1]
+    figures = shutter.shutter_figures(data)
+    assert figures["peak_pct"] == 0
+    assert figures["responding_pixels"] == 1
+    assert figures["fwhm_pixel0_ns"] == pytest.approx(0.70, abs=1e-6)
+    assert "fwhm_ns" not in figures
+
+
 # ---- leak --------------------------------------------------------------------
 # In-window peaks 0.8 and 0.7 V; before 0.5 % on both; after 1.0 % and 2.0 %;
 # over-range -2.0 % and 1.0 %.
@@ -104,6 +124,16 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0
     assert "fwhm_ns = 0.7\n" in result.stdout
     assert "peak_pct = 87.5\n" in result.stdout
+
+
+def test_command_closed_shutter(tmp_path):
+    with open(os.path.join(CASES, "shutter_closed.txt")) as source:
+        (tmp_path / "shutter_points.txt").write_text(source.read())
+    result = run(tmp_path)
+    assert result.returncode == 0
+    assert "peak_pct = 0\n" in result.stdout
+    assert "fwhm_ns" not in result.stdout
+    assert "no response" in result.stderr
 
 
 def test_command_missing_file_fails(tmp_path):

@@ -37,3 +37,114 @@ failed, timestep too small" at the first step, with every node NaN. A plain `op`
 converged. Adding `rshunt=1e12` to the simulator options (1 Tohm from every node to ground, 3 pA a
 node at 3.3 V) made the operating point converge; the leakage it adds is three orders below the
 power-down budget.
+
+### 1.7 First frame after power-up
+The first whole-channel runs read the dark frame 33 mV above the later frames, and the first wake
+run never settled: frame 1 read 30 mV off the held reference at slow_hot. Both benches had made
+their first measured frame the first one after power-up, which starts from the simulator's
+operating point and not from a previous frame's power-down. A frame read after a real power-down
+matched the held reference within 0.01 mV. Both benches now read and discard one frame first.
+
+### 1.8 Wake-up reference taken at one instant
+The wake measurement compared each sample of frame 1's valid window with frame 2's output at the
+middle of its window. The output moves by 2.4 mV inside every window as the sample switch opens, the
+same in both frames, so a settled frame read as never settled. The reference is now frame 2's
+output at the same time after valid rises.
+
+## 2. Pixel, column and shutter driver
+
+### 2.1 vdd ringing on the G-line edges
+vdd rang by about 1 V on every G-line edge. The edge current returns through the switches' gate
+capacitance into vdd, which sat behind 1 nH with no decoupling. Fixed with 155 pF of damped
+decoupling at the column foot.
+
+### 2.2 Early close at slow_hot
+G2's rise at the close came 60 to 100 ps early at slow_hot. The first taper was slower (500 to
+700 ps) than the 0.7 ns window, so the close edge arrived while the chain was still switching from
+the opening. Fixed with faster tapers and a large first stage on the 50 ohm command; the G1/G2 delay
+difference is now within 4 ps.
+
+### 2.3 Spread of M2's turn-on
+M2's turn-on after M1's turn-off spread from -6 to +88 ps over the corners, because a weak
+MOS-sized fall path tracks process speed. Symmetric MOS sizes with a 210 ohm rppd in each
+first-stage pull-up brought the spread to 7.5 to 48 ps, with commands at VDD.
+
+### 2.4 Photodiode driven far below ground
+A full-scale 20 ps pulse drove pd to -6 to -14 V and the held-open pixel read only 0.44 V. The kit's
+dantenna puts its junction capacitance behind a series resistance (a 125 ps time constant), and even
+ideally C1/Cd = 3.3 needs a 3.9 V swing on pd. Fixed with a 55 fF MIM on pd and D1 cut to 5 x 5 um;
+pd now stays at or above about 0.4 V at tt.
+
+### 2.5 Peak of 80 % at slow_hot
+With 2.5 um switches the peak was 80 % at slow_hot, limited by each switch's saturation current in
+recovery and sharing. Both switches went to 4 um and the drivers were re-sized.
+
+### 2.6 vdrv droop
+vdrv drooped 3.4 to 4.4 % at fast_hot. Fixed with 135 pF next to the drivers plus a 180 pF bank
+damped by 1.1 ohm.
+
+### 2.7 M2's turn-on with 3.3 V commands
+With the commands at a fixed 3.3 V, the first stage's threshold moves with vdrv while the commands do
+not, so the rising drn and the falling smp_n cross it at different times. M2's turn-on lag is 66.9 ps at slow_cold and
+-12.5 ps at fast_hot (budget 0 to 50 ps), from `signoff sim signoff/miyal.toml shutter --corner C`.
+The FWHM and peak rows stay met (0.72 to 0.78 ns, 93 to 106 %). The lag is roughly S - E, where E
+comes from the G edges' shape (the time from each edge's midpoint to the switch threshold, 56 ps at
+slow_cold to 94 ps at fast_hot, larger at high VDD) and S is the extra delay of G2's opening path.
+Plain gate delays scale about 1.4 times from fast_hot to slow_hot while E moves the other way, so a
+fix made of gate delays alone keeps a spread of 50 ps or more. Attempts so far, in raw ngspice of
+the dark frame (lag at slow_hot / fast_hot):
+
+| attempt | change | lag (ps) | outcome |
+|---|---|---|---|
+| 1 | NAND of taper 2's stage 1 and taper 1's stage 2 | 112 / 40 | G1/G2 delay difference 36 to 48 ps |
+| 2 | NOR of smp_n and inverted drn in taper 2's first stage, no pull-up resistors | 66 / 6 | spread 60 ps |
+| 3 | NOR gated by a separate high-threshold inverter of drn | 64 / 2 | spread 49 to 62 ps |
+| 4 | attempt 3 with a VDD-independent first-stage threshold on taper 1 | 103 / 64 | lag too high |
+| 5 | attempt 4 with larger opening-only G2 devices | 28 / 11 | G1/G2 delay difference 153 ps |
+| 6 | attempt 5 with the closing path rebuilt for delay match | 93 / 63 | difference 33 / 59 ps |
+
+The driver in ip/ is still the one with a 210 ohm pull-up resistor in each first stage. The budget
+miss stands in signoff/pending. The next step keeps attempt 4's structure and gives the closing edge
+a branch of its own, so that the closing match can be recovered without loading the opening path.
+
+### 2.8 Nothing measured at the 0.25 ns window
+With a 0.25 ns command window G2 dips only 70 mV and never reaches M2's threshold, so the G2
+measures failed and the sweep stopped. The deck now checks G2's lowest level before measuring, and
+the measurement prints a peak of 0 and no width when no pixel responds. The stretch rows stay unmet.
+
+## 3. Read-out path
+
+### 3.1 Bias loop
+In the first bias plan, vbnc and vbp each needed the other to carry current, so the block had a
+zero-current state. The biases are now built in a chain from IREF.
+
+### 3.2 Wire load inside a leaf
+The sign-off tool rejected the kit's Rparasitic inside the bias cell. A level-shift NMOS between the
+iref pin and the vbnc diode now separates the pin from the bias line instead.
+
+### 3.3 OTA gain
+The first OTA gave 63 dB against 70 dB: the bottom NMOS mirror and the PMOS sources sat at the edge
+of triode. vbpc was biased lower, the NMOS mirror widened and lengthened and the cascodes lengthened,
+for 72.3 to 73.7 dB.
+
+### 3.4 Stability bench DC path
+A 1 Tohm DC path in the amplify loop could not hold inn against junction leakage at fast_hot, so the
+OTA railed and the bench reported a false phase margin. The path is now 100 Mohm, whose corner is
+four decades below the crossover.
+
+### 3.5 Column sink sweep
+A .dc sweep of the whole cds deck ran a transient operating point at every point and took minutes.
+The sink's saturation is now found by ramping col slowly on a second sink during the transient.
+
+### 3.6 wrdata expression
+`wrdata f v(a) -i(b)` is read as one difference. The sign is now flipped in Python.
+
+### 3.7 col at the sink's floor
+In the bias phase with no row selected, col fell to 0.34 V and pulled the stored sn1 down by 0.19 V,
+returning by a level-dependent amount. Pixel 0 now stays selected through the bias phase.
+
+### 3.8 Floating follower drains
+INL was 1.6 % at tt. A deselected follower's drain sinks towards col, and its return to VDD at the
+next select lifts the storage node through the follower's gate-drain capacitance by up to 25 mV,
+depending on the level. Both rows now stay selected while idle, with the column sink off; INL is
+0.19 % at tt.
