@@ -28,7 +28,39 @@ not built yet (section 5).
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below is from `make test` on commit 81ca6ab, the run that CI repeats (2026-12-21). Every
+figure is from a schematic simulation with estimated wire loads, none from an extracted layout, at
+the corners tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot
+(ff, 3.6 V, 85 C). "Worst" is the worst corner of those the row names.
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| shutter FWHM, 0.7 ns command | <= 1.0 ns | 0.729 | 0.779 | 0.753 | 0.720 | met |
+| shutter peak, of a held-open pixel | >= 80 % | 103.5 | 93.1 | 98.6 | 105.7 | met |
+| leak, pulse 3 ns before opening | <= 1 % | 0.010 | 0.007 | 0.010 | 0.008 | met |
+| leak, pulse 3 ns after closing | <= 1 % | 0.002 | 0.000 | 0.000 | 0.003 | met |
+| CDS INL over 0.9 V, of full scale | <= 1 % | 0.193 | 0.324 | 0.232 | 0.645 | met |
+| CDS INL, 5 mismatch samples at tt | <= 1 % | 0.177 to 0.208 | | | | met |
+| CDS amplifier phase margin | >= 60 deg | 89.3 | 91.1 | 90.4 | 88.1 | met |
+| wake-up to within 1 mV | <= 1 us | | 0.771 | 0.771 | | met |
+| power-down current | <= 2 uA | | | | 0.437 | met |
+| active power over a frame | <= 1.2 mW | 0.628 | | | | met |
+| whole channel, out-of-window read-out (typical row) | <= 1 % | 0.127 | | | | met |
+| whole channel, out-of-window read-out | <= 1 % | 0.127 | 0.207 | 0.125 | 0.127 | met |
+| whole channel, smaller in-window read-out | >= 500 mV | 874 | 575 | 786 | 871 | met |
+| whole channel, in-window match of the pixels | <= 10 % | 0.041 | 0.076 | 0.029 | 0.102 | met |
+| stretch: FWHM, 0.25 ns command | <= 0.3 ns | none | | | | missed: M2 never opens |
+| stretch: peak, 0.25 ns command | >= 80 % | 0 | | | | missed |
+| sequencer reset test, unknown outputs | 0 | 0 | | | | met |
+| dynamic range, model, 85 C | >= 60 dB | | | | | not built |
+| model against transistor CDS transfer | <= 1 % | | | | | not built |
+| logic bench failures, flow slack and violations | 0, >= 0 | | | | | not built |
+
+The wake-up figure is the time from start to pixel 0's valid output, because frame 1 already lies
+within 1 mV of the held reference there. Two budgets of the design are missed while every row
+above holds: M2's turn-on lag (67 ps at slow_cold, -12 ps at fast_hot, budget 0 to 50 ps) and the
+storage hold droop at fast_hot (1.26 % of full scale, budget 0.1 %). docs/failures.md gives their
+causes and the attempts made, and signoff/pending lists them.
 
 ## 3. Getting started
 

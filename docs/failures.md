@@ -112,6 +112,26 @@ With a 0.25 ns command window G2 dips only 70 mV and never reaches M2's threshol
 measures failed and the sweep stopped. The deck now checks G2's lowest level before measuring, and
 the measurement prints a peak of 0 and no width when no pixel responds. The stretch rows stay unmet.
 
+### 2.9 Storage hold droop at fast_hot
+The cds bench at fast_hot gives a hold droop of 1.26 % of full scale between the close and pixel 1's
+read (CI run; budget 0.1 %), and 0.17 % at tt; the INL row is still met at every corner (0.64 % at
+fast_hot). A dark store ends about 97 mV above VDD, mostly from M1's turn-off charge (about 15 fC)
+landing on pd at the opening and shared onto C1, plus about 20 mV of MR's reset pedestal; halving M2
+moved the dark level only 10 mV. The store then leaks back through M2 into pd, which forward-biases
+at 85 C: halving M2 halved the leak (5.8 to 2.7 mV/us). Attempts, by `signoff sim signoff/miyal.toml
+cds --corner fast_hot` and `shutter` at the corners named:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | M1 2 um, 5.7 fF kit MIM from G1 to each sn | droop 0.048 %, INL 0.182 % at fast_hot; shutter FWHM 1.009 ns at slow_hot, over the 1.0 ns row, because a narrow M1 cannot clear a pulse that lands before the opening |
+| 2 | M1 3 um, 7.2 fF from G1 to sn | FWHM 0.846 ns at slow_hot, G1 far-row rise 164 ps, G1/G2 delay difference -25.5 ps |
+| 3 | M1 4 um, 9 fF from G1 to sn | droop 0.047 %, INL 0.183 % at fast_hot (0.168 to 0.224 % over 5 mismatch samples); droop 0.103 % at slow_cold; FWHM 0.714 to 0.759 ns and peak 95 to 106 % at the four corners; but G1's load per row doubles, so the unchanged driver gives a G1 rise of 191 ps at slow_hot (budget 150 ps), a G1/G2 delay difference of -40 ps (budget 10 ps) and an M2 lag of -57 ps at fast_hot |
+
+Attempt 3 fixes the droop but moves three driver budgets further out, and it couples 8 % of any G1
+step during the hold onto the storage node. It is not taken in this release: the droop stands in
+signoff/pending with its figure, and the capacitor returns together with a driver sized for the
+heavier G1 line.
+
 ## 3. Read-out path
 
 ### 3.1 Bias loop
