@@ -63,6 +63,8 @@ ILIGHT1 pd1 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
 IVT   vt_g 0 0.8u
 XVT   vt_g vt_g vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
 
+.param   overrange = 0
+.csparam overrange = {overrange}
 .csparam topen={topen}
 .csparam tw={tw}
 .csparam tread={tread}
@@ -78,8 +80,8 @@ let vgs_max = 0
 let vgd_max = 0
 let nwindow = 5
 * The over-range run stalls ngspice at slow_hot (pd far below ground on the
-* kit diode), so CI leaves it out; set with_overrange to 1 to record it.
-let with_overrange = 0
+* kit diode), so CI leaves it out; record it with --at overrange=1.
+let with_overrange = overrange
 let tp_list = vector(nwindow + 4)
 let tp_before = 0
 let tp_after  = 0

@@ -6,7 +6,9 @@
 * (run kind, pulse time after the opening command, both storage nodes at the
 * read time); meas/shutter.py turns them into fwhm_ns and peak_pct. Every
 * response is a difference from the dark run of the same commands, corner and
-* read time.
+* read time. Once pixel2 and shdrv_out are drawn, their extracted netlists run
+* here together in the full column at every corner, and the FWHM and peak rows
+* take their figures from that run.
 
 .include ip/column.spice
 

@@ -107,7 +107,11 @@ The channel's ports are listed below.
 | ctl0 .. ctl6 | in | 1.2 V | bias_en, az, smp, prst0_n, prst1_n, rsel0_n, rsel1_n from seq |
 | out | out | vref down to vref - 1 V | CDS output, valid during seq's valid |
 
-The sequencer's ports are listed below; it runs at 50 MHz.
+The sequencer's ports are listed below; it runs at 50 MHz. Its clock must stop at the source while
+the channel is idle, because a clock gate and a clock tree fed by a free-running 50 MHz clock draw
+more than the power-down limit on their own (docs/review.md, R2). The sequencer will raise an
+asynchronous clock request on start for that, and the wake-up time will count the clock's restart;
+neither is built yet.
 
 | port | direction | function |
 |---|---|---|
