@@ -22,7 +22,7 @@ The table below gives each finding of the first review with its test or run and 
 | D8 | The shutter bench prints the far-row G1 and G2 10-90 % edge times and their delay difference at every corner. | CI run, far-row G1/G2 10-90 % rise in ps: tt 91/96, slow_hot 120/127, slow_cold 90/97, fast_hot 101/103 (budget 150 at slow_hot). G1/G2 delay difference: 4.0, -4.0, 3.1 and 3.6 ps (budget 10 ps). M2's turn-on after M1's turn-off: 31, 47, 67 and -12 ps, outside the 0 to 50 ps budget at slow_cold and fast_hot; listed in signoff/pending, with the attempts in docs/failures.md (2.7). |
 | D9 | cds bench at slow_cold prints col's lowest level during pixel 1's read and the column sink's margin (`col_low_v`, `colsrc_margin_v`); the channel bench reads pixel 1 after pixel 0. | CI run, slow_cold: col's lowest level 0.972 V, the sink leaves saturation at 0.383 V, margin 0.589 V (plan 0.3 V). slow_hot: 0.966 V and 0.516 V. The channel bench reads pixel 1 after pixel 0 at every corner. |
 | D10 | levelup bench: the kit level shifter alone, driven through 300 ohm with 100 ps edges, 280 fF of switch gates. `signoff sim signoff/miyal.toml levelup --corner C`. | tt: rise delay 1.20 ns, fall 1.14 ns. slow_cold: 1.95 ns and 1.49 ns. slow_cold with VDD at 3.6 V: 2.14 ns and 1.82 ns. fast_hot: 0.95 ns and 1.05 ns. Full swing at every corner. The worst delay is a tenth of a 20 ns clock. |
-| D11 | Over-range run: ten times the full-scale charge 3 ns before the opening, in shutter_leak with `with_overrange = 1` (off in CI). | Charge collected, of the peak: 0.091 % at tt, 0.086 % at slow_cold, 0.071 % at fast_hot. The slow_hot run did not finish in 11 CPU minutes and was stopped, so slow_hot is not recorded. pd falls to about -14 V in the kit's diode model during that pulse, so the stress figures of that run are a model artefact and not a rating case. |
+| D11 | Over-range run: ten times the full-scale charge 3 ns before the opening, in shutter_leak with `--at overrange=1` (off in CI): `signoff sim signoff/miyal.toml shutter_leak --corner C --at overrange=1`. | Charge collected, of the peak: 0.089 % at tt, 0.067 % at fast_hot. The slow_hot run did not finish within 15 minutes and was stopped, so slow_hot is not recorded. During that pulse pd falls far below ground in the kit's diode model (about -14 V), so the stress figures of that run are a model artefact and not a rating case. |
 
 ## 2. Second review
 
