@@ -133,4 +133,4 @@ neither is built yet.
 | meas/ | measurement scripts run after the decks, with tests in tests/ |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/design_review.rst | faults found in the plan and their fixes |
-| docs/ | review results and design failures |
+| docs/ | design review results and design failures |

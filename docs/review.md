@@ -1,4 +1,4 @@
-# Design-review results
+# Design review results
 
 doc/design_review.rst lists the faults found in the plan and the fixes made to it. This page gives,
 for each finding, the test or run that covers it and what it gave. All figures are from schematic
