@@ -182,12 +182,6 @@ module seq (
       start_pending <= start_pending_next;
     end
 
-  // Row selects
-  // Both rows stay selected while idle or arming, with the column sink off, so
-  // no follower drain floats. A drain left floating sinks towards col, and its
-  // return to VDD at the next select kicks the storage node through the
-  // follower's gate-drain capacitance by a level-dependent 25 mV.
-
   // Registered outputs
   // Each output is decoded from the next phase and loaded on the same edge as
   // the phase register, so the pins come straight from flops.
@@ -215,6 +209,10 @@ module seq (
                      ((phase_next == RST) && (pixel_next == 1'b0)));
       prst_n[1] <= ~((phase_next == ARM) ||
                      ((phase_next == RST) && (pixel_next == 1'b1)));
+      // Both rows stay selected while idle or arming, with the column sink off,
+      // so no follower drain floats. A floating drain sinks towards col, and its
+      // return to VDD at the next select kicks the storage node through the
+      // follower's gate-drain capacitance by a level-dependent 25 mV.
       rsel_n[0] <= ~(!frame_next || (phase_next == BIAS) ||
                      (reading_next && (pixel_next == 1'b0)));
       rsel_n[1] <= ~(!frame_next || (reading_next && (pixel_next == 1'b1)));

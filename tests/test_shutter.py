@@ -111,6 +111,12 @@ def test_leak_missing_dark_run_fails():
 
 
 # ---- command line ------------------------------------------------------------
+def run_case(folder, case):
+    with open(os.path.join(CASES, case)) as source:
+        (folder / "shutter_points.txt").write_text(source.read())
+    return run(folder)
+
+
 def run(folder, *mode):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-m", "meas.shutter", *mode], cwd=ROOT,
@@ -118,18 +124,14 @@ def run(folder, *mode):
 
 
 def test_command_prints_figures(tmp_path):
-    with open(os.path.join(CASES, "shutter_box.txt")) as source:
-        (tmp_path / "shutter_points.txt").write_text(source.read())
-    result = run(tmp_path)
+    result = run_case(tmp_path, "shutter_box.txt")
     assert result.returncode == 0
     assert "fwhm_ns = 0.7\n" in result.stdout
     assert "peak_pct = 87.5\n" in result.stdout
 
 
 def test_command_closed_shutter(tmp_path):
-    with open(os.path.join(CASES, "shutter_closed.txt")) as source:
-        (tmp_path / "shutter_points.txt").write_text(source.read())
-    result = run(tmp_path)
+    result = run_case(tmp_path, "shutter_closed.txt")
     assert result.returncode == 0
     assert "peak_pct = 0\n" in result.stdout
     assert "fwhm_ns" not in result.stdout
