@@ -11,13 +11,15 @@
 * take their figures from that run.
 
 .include ip/column.spice
+.include ip/decap.spice
 
 * ---- frame -------------------------------------------------------------------
 .param tedge  = 200p        $ command edges
-.param vcmd   = 3.3         $ command level at the pins
-.param trst   = 1n          $ reset released: sn armed at VDD
-.param topen  = 2.5n        $ drn rises and smp_n falls at the pins
-.param tskew  = 0           $ smp_n fall moved against drn rise (design review D1 only)
+.param vcmd   = 3.3         $ command high level at the pins
+.param vidle  = 0           $ command idle level
+.param dvrst  = 0.25        $ reset line below vdd
+.param trst   = 1n          $ reset released: sn armed at the reset line
+.param topen  = 2.5n        $ drn rises at the pins
 .param tdrain = {topen+tw+1.2n}
 .param tread  = {tdrain+0.8n}
 .param hold   = 0           $ 1 keeps the pixel open to the read (held-open reference)
@@ -36,32 +38,35 @@ LVDD  vdd_l  vdd   1n
 VVDRV vdrv_s 0 {vdd}
 RVDRV vdrv_s vdrv_l 1
 LVDRV vdrv_l vdrv  1n
+VVRST vrst_s 0 {vdd-dvrst}
+RVRST vrst_s vrst  100
 
 * ---- commands ----------------------------------------------------------------
-VDRN  drn_s  0 pwl(0 0 {topen} 0 {topen+tedge} {vcmd} {tdrain+hold*1u} {vcmd} {tdrain+hold*1u+tedge} 0)
+VDRN  drn_s  0 pwl(0 {vidle} {topen} {vidle} {topen+tedge} {vcmd} {tdrain+hold*1u} {vcmd} {tdrain+hold*1u+tedge} {vidle})
 RDRN  drn_s  drn 50
-VSMP  smp_s  0 pwl(0 {vcmd} {topen+tskew} {vcmd} {topen+tskew+tedge} 0 {topen+tw+hold*1u} 0 {topen+tw+hold*1u+tedge} {vcmd})
-RSMP  smp_s  smp_n 50
+VSHUT shut_s 0 pwl(0 {vidle} {topen+tw+hold*1u} {vidle} {topen+tw+hold*1u+tedge} {vcmd} {tdrain+hold*1u+1n} {vcmd} {tdrain+hold*1u+1n+tedge} {vidle})
+RSHUT shut_s shut  50
 VPRST prst_s 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 RPRST prst_s prst_n 50
 * rows stay selected while idle, with the column sink off
 VRSEL rsel_s 0 0
 RRSEL rsel_s rsel_n 50
 
-* ---- driver and column -------------------------------------------------------
-XPRE  vdrv 0 drn smp_n y1 y2 shdrv_pre
+* ---- driver, decoupling and column ------------------------------------------
+XPRE  vdrv 0 drn shut y1 y2 shdrv_pre
 XOUT  vdrv 0 y1 y2 g1 g2 shdrv_out
-XCOL  vdd 0 g1 g2 prst_n prst_n rsel_n rsel_n col pd0 pd1 column
+XDEC  vdrv vdd vrst 0 decap
+XCOL  vdd vrst 0 g1 g2 prst_n prst_n rsel_n rsel_n col pd0 pd1 column
 
 * ---- light pulses into both live photodiodes ---------------------------------
 ILIGHT0 pd0 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
 ILIGHT1 pd1 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
 
 * ---- switch threshold reference ----------------------------------------------
-* A copy of M1 at 100 nA x W/L; its VSG is the level at which the bench counts
-* M1 off and M2 on.
+* A copy of M1 at 100 nA x W/L, source on the reset line; its gate is the level
+* at which the bench counts M1 off and M2 on.
 IVT   vt_g 0 0.8u
-XVT   vt_g vt_g vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
+XVT   vt_g vt_g vrst vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
 
 .csparam topen={topen}
 .csparam tw={tw}
@@ -69,7 +74,7 @@ XVT   vt_g vt_g vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u pd
 .csparam tstop={tread+50p}
 
 .save v(xcol.xlive.sn0) v(xcol.xlive.sn1) v(pd0) v(pd1) v(xcol.g1_16) v(xcol.g2_16)
-.save v(g1) v(g2) v(y1) v(y2) v(vdrv) v(vdd) v(drn) v(smp_n) v(vt_g) v(col)
+.save v(g1) v(g2) v(y1) v(y2) v(vdrv) v(vdd) v(drn) v(shut) v(vrst) v(vt_g) v(col)
 
 .control
 set num_threads=1
@@ -254,7 +259,7 @@ while run < nrun
       let const.g2_edges = 1
     end
     if g2low < mid
-      meas tran d2 trig v(smp_n) val=$&mid rise=1 targ v(xcol.g2_16) val=$&mid rise=1
+      meas tran d2 trig v(shut) val=$&mid rise=1 targ v(xcol.g2_16) val=$&mid rise=1
       let const.g_delay_diff_ps = (d2 - d1)*1e12
       let const.g2_delay = 1
     end

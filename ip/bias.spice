@@ -14,9 +14,13 @@ XMENN  en_n  en    vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
 
 * ---- IREF into the cascode-gate diode ----
 * MB2 is a quarter of the sink unit's W/L, so vbnc = Vt + 2 Vov and the sinks
-* sit about 0.3 V above vss under their cascodes. MB only lifts the iref pin
-* off vbnc, so the pin can be dumped apart from the bias line.
-XMB    iref  iref  vbnc  vss  sg13_hv_nmos w=2.5u  l=1u   ng=1      $ level shift, any size
+* sit about 0.3 V above vss under their cascodes. MB lifts the iref pin two
+* diodes above vss, where a PMOS path switch still has 2 V of drive. In
+* power-down MSW opens the path: the generator's output rises to its rail and
+* carries nothing, where dumping IREF to vss would cost 10 uA asleep.
+XMSW   iref  en_n  irs   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1      $ path switch, 20 mV at 10 uA
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB    irs   irs   vbnc  vss  sg13_hv_nmos w=2.5u  l=1u   ng=1      $ level shift, any size
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMB2   vbnc  vbnc  vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ unit W/L / 4
 + as=0.43p ad=0.43p ps=3.18u pd=3.18u
@@ -44,9 +48,7 @@ XMN0   n0    vbn   vss   vss  sg13_hv_nmos w=2.5u  l=1u   ng=1      $ sink unit,
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * ---- power-down clamps ----
-* MDB dumps IREF to vss while en is low; the others pull each bias to its off rail.
-XMDB   iref  en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each bias goes to its off rail while en is low.
 XMDC   vbnc  en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDN   vbn   en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1

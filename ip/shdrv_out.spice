@@ -1,11 +1,10 @@
 * ==============================================================================
-* shdrv_out.spice: shutter line drivers and their decoupling
+* shdrv_out.spice: final stages of the shutter line drivers
 * ==============================================================================
 * Both window edges are G-line rises, so the final PMOS of each line is sized to
 * that line and the NMOS is not timing critical. G1 rises while G2 falls at the
 * opening, so the G1-G2 coupling doubles on G1 and its PMOS is larger than
-* G2's. The decoupling sits on the driver's own pin vdrv; its bank is damped by
-* a series resistor near the 1 nH supply impedance.
+* G2's. The driver's decoupling is in the decap block.
 
 .subckt shdrv_out vdrv vss y1 y2 g1 g2
 
@@ -20,10 +19,5 @@ XP24 g2   y2   vdrv vdrv sg13_hv_pmos w=580u l=0.5u ng=58   $ G2 rises alone at 
 + as=113p ad=110p ps=623u pd=602u
 XN24 g2   y2   vss  vss  sg13_hv_nmos w=260u l=0.6u ng=26   $ G2 fall turns M2 on
 + as=52.4p ad=49.4p ps=290u pd=270u
-
-* ---- decoupling --------------------------------------------------------------
-XCD  vdrv vss       cap_cmim w=300u l=300u                  $ 135 pF next to the drivers: 3% droop at fast_hot
-XRD  vdrv damp vss  rsil     w=40u  l=5u                    $ 1.1 ohm, damps the 1 nH resonance
-XCB  damp vss       cap_cmim w=100u l=100u m=12             $ 180 pF bank
 
 .ends shdrv_out
