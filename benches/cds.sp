@@ -24,14 +24,22 @@
 .param tstop  = {tp1 + 28*tclk}
 
 .include ip/column.spice
+.include ip/decap.spice
+.include benches/iref_gen.inc
 
 * ---- supplies, each through 1 ohm and 1 nH ----
 Vvdd   vdd_s  0 {vdd}
 Rvdd   vdd_s  vdd_l 1
 Lvdd   vdd_l  vdd   1n
+Vvdrv  vdrv   0 {vdd}
+Xdec   vdrv vdd vrst 0 decap
 
 * ---- references ----
-Iiref  0 iref 10u
+.param dvrst = 0.25
+Vvgen  vgen   0 {vdd}
+Xgen   vdd vgen 0 iref iref_gen
+Vvrst  vrst_s 0 {vdd-dvrst}
+Rvrst  vrst_s vrst 100
 Vvref  vref_s 0 {vref}
 Rvref  vref_s vref 10k
 
@@ -75,7 +83,7 @@ Vrsel1 rsel1_s 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd}
 Rrsel1 rsel1_s rsel1_n 50
 
 * ---- channel read-out path ----
-Xcol   vdd 0 g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1 column
+Xcol   vdd vrst 0 g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1 column
 Xbias  vdd 0 iref en vbn vbnc vbp vbpc bias
 Xsrc   0 col vbn vbnc en colsrc
 Xcds   vdd 0 col vref out az smp en vbn vbnc vbp vbpc cds

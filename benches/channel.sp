@@ -5,12 +5,16 @@
 * starts from the operating point and not from a previous power-down; dark;
 * in-window light on pixel 0 with light 3 ns after the close on pixel 1; then
 * the same with the pixels exchanged, so that each pixel is shown to collect
-* and to reject.
+* and to reject. A first short run finds M1's and M2's turn-off at the far row
+* in frame 0; the in-window pulse then sits midway between them, at the
+* centre of the response, and the late pulse 3 ns after M2's turn-off.
 
 .param vref = 2.0
 .param trst = 50n
 .param tw   = 0.7n
 .param tr   = 200p
+.param vcmd = 3.3
+.param vidle = 0
 .param ipk  = 9.1m
 .param tpw  = 20p
 .param ted  = 5p
@@ -26,23 +30,24 @@
 .include benches/channel_env.inc
 
 * ---- shutter commands, 3.3 V through 50 ohm ----
-Vdrn  drn_s 0 pwl(0 0
-+ {tx0} 0 {tx0+tr} 3.3 {tx0+tw+1.5n} 3.3 {tx0+tw+1.5n+tr} 0
-+ {tx1} 0 {tx1+tr} 3.3 {tx1+tw+1.5n} 3.3 {tx1+tw+1.5n+tr} 0
-+ {tx2} 0 {tx2+tr} 3.3 {tx2+tw+1.5n} 3.3 {tx2+tw+1.5n+tr} 0
-+ {tx3} 0 {tx3+tr} 3.3 {tx3+tw+1.5n} 3.3 {tx3+tw+1.5n+tr} 0)
+Vdrn  drn_s 0 pwl(0 {vidle}
++ {tx0} {vidle} {tx0+tr} {vcmd} {tx0+tw+1.5n} {vcmd} {tx0+tw+1.5n+tr} {vidle}
++ {tx1} {vidle} {tx1+tr} {vcmd} {tx1+tw+1.5n} {vcmd} {tx1+tw+1.5n+tr} {vidle}
++ {tx2} {vidle} {tx2+tr} {vcmd} {tx2+tw+1.5n} {vcmd} {tx2+tw+1.5n+tr} {vidle}
++ {tx3} {vidle} {tx3+tr} {vcmd} {tx3+tw+1.5n} {vcmd} {tx3+tw+1.5n+tr} {vidle})
 Rdrn  drn_s drn 50
-Vsmp  smp_s 0 pwl(0 3.3
-+ {tx0} 3.3 {tx0+tr} 0 {tx0+tw} 0 {tx0+tw+tr} 3.3
-+ {tx1} 3.3 {tx1+tr} 0 {tx1+tw} 0 {tx1+tw+tr} 3.3
-+ {tx2} 3.3 {tx2+tr} 0 {tx2+tw} 0 {tx2+tw+tr} 3.3
-+ {tx3} 3.3 {tx3+tr} 0 {tx3+tw} 0 {tx3+tw+tr} 3.3)
-Rsmp  smp_s smp_n 50
+Vshut shut_s 0 pwl(0 {vidle}
++ {tx0+tw} {vidle} {tx0+tw+tr} {vcmd} {tx0+tw+2.5n} {vcmd} {tx0+tw+2.5n+tr} {vidle}
++ {tx1+tw} {vidle} {tx1+tw+tr} {vcmd} {tx1+tw+2.5n} {vcmd} {tx1+tw+2.5n+tr} {vidle}
++ {tx2+tw} {vidle} {tx2+tw+tr} {vcmd} {tx2+tw+2.5n} {vcmd} {tx2+tw+2.5n+tr} {vidle}
++ {tx3+tw} {vidle} {tx3+tw+tr} {vcmd} {tx3+tw+2.5n} {vcmd} {tx3+tw+2.5n+tr} {vidle})
+Rshut shut_s shut 50
 
 * ---- light: mid-window and 3 ns after the close ----
-* 182 fC in 20 ps, a 0.9 V drop of a held-open pixel at tt
-.param tin = {tr/2 + tw/2}
-.param tout = {tw + tr/2 + 3n}
+* 182 fC in 20 ps, a 0.9 V drop of a held-open pixel at tt. Both times count
+* from the frame's drn command and are set from the first run.
+.param tin = 0.5n
+.param tout = 4n
 Ipd0 pd0 0 pwl(0 0
 + {tx2+tin} 0 {tx2+tin+ted} {ipk} {tx2+tin+tpw} {ipk} {tx2+tin+tpw+ted} 0
 + {tx3+tout} 0 {tx3+tout+ted} {ipk} {tx3+tout+tpw} {ipk} {tx3+tout+tpw+ted} 0)
@@ -59,9 +64,41 @@ Vstart start_s 0 pwl(0 0
 Rstart start_s start 50
 Vhold hold 0 0
 
-.save v(out) v(valid) v(busy)
+* ---- switch threshold reference ----
+* A copy of M1 at 100 nA x W/L, source on the reset line; its gate is the level
+* at which the bench counts a switch off.
+IVT   vt_g 0 0.8u
+XVT   vt_g vt_g vrst vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
+
+.csparam tx0 = {tx0}
+.csparam tprobe = {tx0+10n}
+
+.save v(out) v(valid) v(busy) v(xdut.xcol.g1_16) v(xdut.xcol.g2_16) v(vt_g) v(vdd)
 
 .control
+* ---- frame 0 edges at the far row ----
+tran 5p $&tprobe 0 5p
+let t_arm = tx0 - 1n
+meas tran vlevel find v(vt_g) at=$&t_arm
+meas tran vhalf find v(vdd) at=$&t_arm
+let vhalf = vhalf/2
+meas tran t_m1off when v(xdut.xcol.g1_16)=$&vlevel rise=1
+meas tran t_m2off when v(xdut.xcol.g2_16)=$&vlevel rise=1
+meas tran t_g1half when v(xdut.xcol.g1_16)=$&vhalf rise=1
+let tin_new = (t_m1off + t_m2off)/2 - tx0
+let tout_new = t_m2off + 3n - tx0
+let in_after_g1 = (tin_new + tx0 - t_g1half)*1e9
+let response_ns = (t_m2off - t_m1off)*1e9
+let tin_ns = tin_new*1e9
+echo "pulse_in_ns = $&tin_ns"
+echo "pulse_after_g1_half_ns = $&in_after_g1"
+echo "switch_window_ns = $&response_ns"
+alterparam tin = $&tin_new
+alterparam tout = $&tout_new
+reset
+destroy all
+
+* ---- four frames ----
 tran 20p 6.9u 0 0.5n
 meas tran tv1 when v(valid)=0.5 rise=3
 meas tran tv2 when v(valid)=0.5 rise=4

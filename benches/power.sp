@@ -6,6 +6,8 @@
 .param trst = 50n
 .param tw   = 0.7n
 .param tr   = 200p
+.param vcmd = 3.3
+.param vidle = 0
 .param ipk  = 9.1m
 .param tpw  = 20p
 .param ted  = 5p
@@ -19,10 +21,12 @@
 
 * ---- one frame with mid-window light on both pixels ----
 .param tin = {tr/2 + tw/2}
-Vdrn  drn_s 0 pwl(0 0 {tx1} 0 {tx1+tr} 3.3 {tx1+tw+1.5n} 3.3 {tx1+tw+1.5n+tr} 0)
+Vdrn  drn_s 0 pwl(0 {vidle}
++ {tx1} {vidle} {tx1+tr} {vcmd} {tx1+tw+1.5n} {vcmd} {tx1+tw+1.5n+tr} {vidle})
 Rdrn  drn_s drn 50
-Vsmp  smp_s 0 pwl(0 3.3 {tx1} 3.3 {tx1+tr} 0 {tx1+tw} 0 {tx1+tw+tr} 3.3)
-Rsmp  smp_s smp_n 50
+Vshut shut_s 0 pwl(0 {vidle}
++ {tx1+tw} {vidle} {tx1+tw+tr} {vcmd} {tx1+tw+2.5n} {vcmd} {tx1+tw+2.5n+tr} {vidle})
+Rshut shut_s shut 50
 Ipd0  pd0 0 pwl(0 0 {tx1+tin} 0 {tx1+tin+ted} {ipk} {tx1+tin+tpw} {ipk} {tx1+tin+tpw+ted} 0)
 Ipd1  pd1 0 pwl(0 0 {tx1+tin} 0 {tx1+tin+ted} {ipk} {tx1+tin+tpw} {ipk} {tx1+tin+tpw+ted} 0)
 Vstart start_s 0 pwl(0 0 {tx1+tsd} 0 {tx1+tsd+0.1n} {vddd} {tx1+tsd+40n} {vddd} {tx1+tsd+40.1n} 0)

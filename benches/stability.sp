@@ -16,6 +16,9 @@ Vvdd   vdd_s  0 {vdd}
 Rvdd   vdd_s  vdd_l 1
 Lvdd   vdd_l  vdd   1n
 
+* ---- reset line ----
+Vvrst  vrst 0 {vdd-0.25}
+
 * ---- controls, held: bias on, pixel 1 selected and in reset ----
 Vhigh  high_s 0 {vdd}
 Rhigh  high_s high 50
@@ -30,7 +33,7 @@ Vvrefa vrefa_s 0 {vref}
 Rvrefa vrefa_s vrefa 10k
 XCRa   vrefa 0 cap_cmim w=36.51u l=36.51u
 Xbiasa vdd 0 irefa high vbna vbnca vbpa vbpca bias
-Xcola  vdd 0 low high high low high low cola pd0a pd1a column
+Xcola  vdd vrst 0 low high high low high low cola pd0a pd1a column
 Xsrca  0 cola vbna vbnca high colsrc
 XSSNa  cola high cza 0   sg13_hv_nmos w=2u  l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XSSPa  cola low  cza vdd sg13_hv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
@@ -54,7 +57,7 @@ Vvrefb vrefb_s 0 {vref}
 Rvrefb vrefb_s vrefb 10k
 XCRb   vrefb 0 cap_cmim w=36.51u l=36.51u
 Xbiasb vdd 0 irefb high vbnb vbncb vbpb vbpcb bias
-Xcolb  vdd 0 low high high low high low colb pd0b pd1b column
+Xcolb  vdd vrst 0 low high high low high low colb pd0b pd1b column
 Xsrcb  0 colb vbnb vbncb high colsrc
 XSSNb  colb high czb 0   sg13_hv_nmos w=2u  l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XSSPb  colb low  czb vdd sg13_hv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u

@@ -2,9 +2,10 @@
 * channel.spice: gated column-readout channel, top level
 * ==============================================================================
 * Controls ctl0..ctl6 arrive at 1.2 V from the sequencer: bias_en, az, smp,
-* prst0_n, prst1_n, rsel0_n, rsel1_n. drn and smp_n arrive at 3.3 V.
+* prst0_n, prst1_n, rsel0_n, rsel1_n. drn and shut idle low and rise to open
+* and to close the window. vrst is the reset line, 0.25 V under vdd.
 
-.subckt channel vdd vdrv vddd vss drn smp_n iref vref pd0 pd1
+.subckt channel vdd vdrv vddd vss drn shut vrst iref vref pd0 pd1
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 out
 
 * ---- level shifters (kit pin order: vdd is the 1.2 V side) ----
@@ -29,11 +30,14 @@ Xcaz  az      vss cparasitic c=30f
 Xcsmp smp     vss cparasitic c=30f
 
 * ---- shutter driver, on its own supply pin ----
-Xpre  vdrv vss drn smp_n y1 y2 shdrv_pre
+Xpre  vdrv vss drn shut y1 y2 shdrv_pre
 Xout  vdrv vss y1 y2 g1 g2     shdrv_out
 
+* ---- decoupling of vdrv, vdd and vrst ----
+Xdec  vdrv vdd vrst vss        decap
+
 * ---- 128-row column, live pixels at the far end ----
-Xcol  vdd vss g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1 column
+Xcol  vdd vrst vss g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1 column
 
 * ---- read-out ----
 Xbias vdd vss iref en vbn vbnc vbp vbpc             bias
