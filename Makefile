@@ -13,7 +13,7 @@ BENCHES  := shutter shutter_fast shutter_leak cds stability wake pd power channe
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl reset-test test pytest signoff channel clean $(BENCHES)
+.PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png $(BENCHES)
 
 build: rtl
 
@@ -55,3 +55,15 @@ signoff: build
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- drawn core: pixel2 and shdrv_out GDS from the kit's PCells ----
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	$(KLAYOUT) -zz -r layout/core.py
+
+# layout picture for the documentation (generated; committed with its script)
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/core_png.py

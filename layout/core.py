@@ -1,0 +1,317 @@
+# ==============================================================================
+# core.py: drawn core of the Miyal column, pixel2 and shdrv_out, on SG13G2
+# ==============================================================================
+# Run: klayout -zz -r layout/core.py (KLAYOUT_PATH holds the kit's klayout
+# folder, which loads the SG13_dev PCells). Writes build/layout/{cell}.gds.
+# Lengths are in um; every PCell length carries its unit.
+
+import math
+import os
+import pya
+
+# ---- shdrv_out sizes (ip/shdrv_out.spice): W and L in um, fingers ------------
+G1P_W, G1P_L, G1P_NG = 700.0, 0.5, 70     # G1 pull-up
+G1N_W, G1N_L, G1N_NG = 260.0, 0.6, 26     # G1 pull-down
+G2P_W, G2P_L, G2P_NG = 580.0, 0.5, 58     # G2 pull-up
+G2N_W, G2N_L, G2N_NG = 260.0, 0.6, 26     # G2 pull-down
+
+OUT = os.environ.get("LAYOUT_OUT", "build/layout")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0),
+}
+LABEL_DT = 25                              # pin text datatype
+
+
+def um(x):
+    return "%gu" % x
+
+
+def grid(x):
+    """Snap to the 5 nm drawing grid."""
+    return round(x / 0.005) * 0.005
+
+
+class Drawer:
+    """Shapes and PCells in one top cell, through a transform (mirror)."""
+
+    def __init__(self, ly, top, t=pya.DCplxTrans()):
+        self.ly, self.top, self.t = ly, top, t
+
+    def at(self, t):
+        return Drawer(self.ly, self.top, t)
+
+    def layer(self, name, dt=None):
+        n, d = LAYERS[name]
+        return self.ly.layer(n, d if dt is None else dt)
+
+    def box(self, name, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (grid(v) for v in (x1, y1, x2, y2))
+        b = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layer(name)).insert(self.t * b)
+
+    def label(self, name, text, x, y):
+        self.top.shapes(self.layer(name, LABEL_DT)).insert(
+            self.t * pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+    def pcell(self, name, params, x, y, rot=0):
+        cell = self.ly.create_cell(name, "SG13_dev", params)
+        tr = self.t * pya.DCplxTrans(1, rot, False, x, y)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), tr))
+        return cell
+
+    def via(self, x, y, bottom, top, cols=1):
+        self.pcell("via_stack", {"vn_columns": cols, "vn_rows": 1,
+                                 "b_layer": bottom, "t_layer": top}, x, y)
+        # Metal2..Metal4 pads of at least 0.144 um2 (M2.d to M4.d)
+        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        lo = order.index(bottom)
+        hi = order.index(top) if top in order else len(order)
+        h = 0.2 + 0.15 * (cols - 1)
+        for name in order[max(lo, 1):min(hi + 1, 4)]:
+            self.box(name, x - h, y - 0.2, x + h, y + 0.2)
+
+    def polycon(self, x, y):
+        """Poly contact: 0.16 um Cont, Metal1 pad 0.32 um square."""
+        self.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box("Metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+# ==============================================================================
+# pixel2: two pixels, mirrored about the centre of their shared switch strip
+# ==============================================================================
+# Pixel 0 is drawn below y = YC and pixel 1 is its mirror image, so both
+# storage nodes and both photodiodes see the same wiring. The strip runs along
+# y: sn0 G2 pd0 G1 vrst G1 pd1 G2 sn1, its gates horizontal, 4 um wide in x.
+# Vertical lines (Metal2): vss g1 g2 vrst vdd col; row lines (Metal4): prst_n
+# and rsel_n; capacitor plates on Metal5 (vss) and TopMetal1.
+
+YC = 15.0                      # strip centre, the pixels' boundary
+PIX_W = 24.0                   # cell width
+XS = 8.0                       # strip: x from XS to XS + 4
+LANE = {"vss": 0.5, "g1": 6.8, "g2": 13.0, "vrst": 13.8, "vdd": 14.6, "col": 21.7}
+LANE_W = 0.4
+
+
+def pixel_half(d, n):
+    """One pixel below YC in d's frame; n is its index for the row labels."""
+    # -- switch strip: M2 (sn to pd, gate G2) then M1 (pd to vrst, gate G1) --
+    # pmosHV turned by 90 deg: active x XS..XS+4, y from the given origin.
+    sw = {"w": "4u", "l": "0.5u", "ng": "1"}
+    d.pcell("pmosHV", sw, XS + 4, YC - 1.91, 90)      # M2: y 13.09..14.27
+    d.pcell("pmosHV", sw, XS + 4, YC - 1.03, 90)      # M1: y 13.97..15.15
+    y_sn, y_g2, y_pd, y_g1 = YC - 1.76, YC - 1.32, YC - 0.88, YC - 0.44
+    # G2 contact at the right end of its gate, to the g2 line
+    d.box("GatPoly", XS + 4.0, y_g2 - 0.25, XS + 4.5, y_g2 + 0.25)
+    d.polycon(XS + 4.28, y_g2)
+    d.box("Metal1", XS + 4.12, y_g2 - 0.16, LANE["g2"] + 0.15, y_g2 + 0.16)
+    d.via(LANE["g2"], y_g2, "Metal1", "Metal2")
+    # G1 contact at the left end of its gate, to the g1 line
+    d.box("GatPoly", XS - 0.5, y_g1 - 0.25, XS, y_g1 + 0.25)
+    d.polycon(XS - 0.28, y_g1)
+    d.box("Metal1", LANE["g1"] - 0.15, y_g1 - 0.16, XS - 0.12, y_g1 + 0.16)
+    d.via(LANE["g1"], y_g1, "Metal1", "Metal2")
+    # vrst: centre diffusion to the vrst line
+    d.box("Metal1", XS + 4.0, YC - 0.15, LANE["vrst"] + 0.15, YC)   # via on YC
+    # sn: storage end out to the left, up to Metal3
+    d.box("Metal1", XS - 0.7, y_sn - 0.08, XS, y_sn + 0.08)
+    d.via(XS - 0.45, y_sn, "Metal1", "Metal3")
+    # pd: to the photodiode on the left
+    d.box("Metal1", XS - 0.4, y_pd - 0.3, XS, y_pd + 0.08)
+    d.box("Metal1", 5.0, y_pd - 0.3, XS - 0.3, y_pd)
+    d.box("Metal1", 5.0, 7.0, 5.3, y_pd)
+
+    # -- MR: storage reset, sn (left) to vrst (right), gate prst_n below --
+    d.pcell("pmosHV", {"w": "0.5u", "l": "1u", "ng": "1"}, 10.0, 12.3)
+    d.box("Metal1", 10.07, 12.8, 10.23, y_sn + 0.08)
+    d.box("Metal1", 11.45, 12.4, LANE["vrst"] + 0.15, 12.7)
+    d.via(LANE["vrst"], 12.55, "Metal1", "Metal2")
+    d.box("GatPoly", 10.34, 11.6, 11.34, 12.3)
+    d.polycon(10.84, 11.80)
+    d.via(10.84, 11.80, "Metal1", "Metal4")
+    d.box("Metal4", 0.0, 11.65, PIX_W, 11.95)
+    d.label("Metal4", "prst%d_n" % n, 2.0, 11.80)
+
+    # -- n-well tie on vdd --
+    d.pcell("ntap1", {"w": "4u", "l": "1u"}, XS, 10.3)
+    d.box("Metal1", XS + 3.7, 10.65, LANE["vdd"] + 0.15, 10.95)
+    d.via(LANE["vdd"], 10.8, "Metal1", "Metal2")
+
+    # -- MRS: row select, vdd (left) to fd (right), gate rsel_n above --
+    d.pcell("pmosHV", {"w": "2u", "l": "0.5u", "ng": "1"}, 15.2, 11.6)
+    d.box("Metal1", LANE["vdd"] - 0.15, 12.9, 15.43, 13.2)
+    d.via(LANE["vdd"], 13.05, "Metal1", "Metal2")
+    d.box("GatPoly", 15.54, 13.6, 16.04, 14.35)
+    d.polycon(15.79, 14.11)
+    d.via(15.79, 14.11, "Metal1", "Metal4")
+    d.box("Metal4", 0.0, 13.96, PIX_W, 14.26)
+    d.label("Metal4", "rsel%d_n" % n, 2.0, 14.11)
+
+    # -- MS: follower, fd (left) to col (right), gate sn above --
+    d.pcell("nmosHV", {"w": "4.2u", "l": "0.6u", "ng": "1"}, 19.5, 9.6)
+    d.box("Metal1", 16.15, 11.7, 19.73, 12.0)                 # fd
+    d.box("Metal1", 20.55, 10.5, LANE["col"] + 0.15, 10.8)    # col
+    d.via(LANE["col"], 10.65, "Metal1", "Metal2")
+    d.box("GatPoly", 19.84, 13.8, 20.44, 14.45)
+    d.polycon(20.14, 14.18)
+    d.via(20.14, 14.18, "Metal1", "Metal3")
+    # sn on Metal3: strip end to the follower's gate and C1's stack
+    d.box("Metal3", XS - 0.6, y_sn - 0.15, 20.29, y_sn + 0.15)
+    d.box("Metal3", 19.99, y_sn - 0.15, 20.29, 14.33)
+
+    # -- photodiode D1 with Metal1 0.05 um around its own (M1.c1) --
+    d.pcell("dantenna", {"w": "5u", "l": "5u"}, 0.8, 2.0)
+    d.box("Metal1", 0.75, 1.95, 5.85, 7.05)
+
+    # -- CD on pd: 6 x 6 um, plate on Metal5 x 6.6..13.8 --
+    d.pcell("cmim", {"w": "6u", "l": "6u"}, 7.2, 1.0)
+    d.via(4.0, 9.6, "Metal1", "TopMetal1")
+    d.box("Metal1", 3.85, 9.45, 5.3, 9.75)
+    d.box("TopMetal1", 3.18, 8.78, 9.32, 10.42)
+    d.box("TopMetal1", 7.68, 6.0, 9.32, 10.42)
+
+    # -- C1 on sn: 8.2 x 8.2 um, plate on Metal5 x 14.5..23.9 --
+    d.pcell("cmim", {"w": "8.2u", "l": "8.2u"}, 15.1, 1.0)
+    d.via(18.0, y_sn, "Metal3", "TopMetal1")
+    d.box("TopMetal1", 17.18, 8.0, 18.82, y_sn + 0.82)
+
+    # -- substrate tie on vss, with both Metal5 plates tied down to it --
+    d.pcell("ptap1", {"w": "23.4u", "l": "1u"}, 0.3, 0.0)
+    for x, x1, x2 in ((10.2, 9.6, 10.8), (19.2, 18.6, 19.8)):
+        d.box("Metal5", x1, 0.0, x2, 0.6)
+        d.via(x, 0.3, "Metal1", "Metal5", cols=2)
+    d.via(LANE["vss"], 0.5, "Metal1", "Metal2")
+
+    d.label("Metal1", "pd%d" % n, 5.15, 10.5)
+
+
+def draw_pixel2(ly):
+    top = ly.create_cell("pixel2")
+    d = Drawer(ly, top)
+    pixel_half(d, 0)
+    pixel_half(d.at(pya.DCplxTrans(1, 0, True, 0, 2 * YC)), 1)   # mirror in y
+    d.via(LANE["vrst"], YC, "Metal1", "Metal2")
+    # one n-well for both pixels' PMOS and the ties
+    d.box("NWell", 7.3, 9.7, 17.1, 2 * YC - 9.7)
+    # vertical lines, full height
+    for net, x in LANE.items():
+        d.box("Metal2", x - LANE_W / 2, 0.0, x + LANE_W / 2, 2 * YC)
+        d.label("Metal2", net, x, YC + 3.0)
+    return top
+
+
+# ==============================================================================
+# shdrv_out: the final inverters of both G-line tapers
+# ==============================================================================
+
+# Each inverter is one row: NMOS on the left, PMOS on the right, fingers
+# vertical. Sources join a Metal1 bus below the active (with the taps under
+# it), drains rise on Metal2 columns to the output bus above, and the gates
+# join a poly bar with a Metal1 strap between the active and the output bus.
+# Metal3 straps tie the rows' vdrv and vss buses.
+
+ROW_GAP = 3.0                  # NMOS active to PMOS active, across the n-well edge
+N_X0 = 0.0                     # NMOS active starts here in both rows
+VIA_PITCH = 0.5                # Via1 along a drain column
+
+
+def fingers(cell, ly):
+    """Diffusion column and gate x ranges of a PCell transistor, from its shapes."""
+    cols = sorted((b.left, b.right) for b in
+                  (s.dbbox() for s in cell.shapes(ly.layer(*LAYERS["Metal1"])).each()))
+    gates = sorted((b.left, b.right) for b in
+                   (s.dbbox() for s in cell.shapes(ly.layer(*LAYERS["GatPoly"])).each()))
+    act = pya.Region(cell.begin_shapes_rec(ly.layer(*LAYERS["Activ"]))).bbox().to_dtype(ly.dbu)
+    return cols, gates, act
+
+
+def comb(d, kind, w, l, ng, x0, y0, ytop):
+    """One multi-finger transistor with its source, drain and gate wiring.
+
+    ytop is the top of the row's taller active; gate bar and strap sit above it.
+    """
+    wf = w / ng
+    cell = d.pcell(kind, {"w": um(w), "l": um(l), "ng": str(ng)}, x0, y0)
+    cols, gates, act = fingers(cell, d.ly)
+    assert len(cols) == ng + 1 and len(gates) == ng, (kind, len(cols), len(gates))
+    for k, (c1, c2) in enumerate(cols):
+        xc = x0 + (c1 + c2) / 2
+        if k % 2 == 0:                                  # source: down to the bus
+            d.box("Metal1", x0 + c1, y0 - 0.6, x0 + c2, y0)
+        else:                                           # drain: Via1 column to Metal2
+            d.box("Metal1", xc - 0.145, y0, xc + 0.145, y0 + wf)
+            d.box("Metal2", xc - 0.145, y0 + 0.1, xc + 0.145, ytop + 1.3)
+            nv = int((wf - 0.3) / VIA_PITCH) + 1
+            yv = grid(y0 + (wf - (nv - 1) * VIA_PITCH) / 2)
+            for i in range(nv):
+                d.box("Via1", xc - 0.095, yv + i * VIA_PITCH - 0.095,
+                      xc + 0.095, yv + i * VIA_PITCH + 0.095)
+    # gate bar with a contact over each finger's extension
+    d.box("GatPoly", x0 + gates[0][0], y0 + wf + 0.12, x0 + gates[-1][1], ytop + 0.78)
+    for g1, g2 in gates:
+        xc = x0 + (g1 + g2) / 2
+        d.box("Cont", xc - 0.08, ytop + 0.40, xc + 0.08, ytop + 0.56)
+    return x0 + act.left, x0 + act.right
+
+
+def inverter(d, wn, ln, ngn, wp, lp, ngp, y0, y_in, g_out):
+    """One final stage; returns the x ranges of the NMOS and PMOS active."""
+    wf = math.ceil(max(wn / ngn, wp / ngp) / 0.005) * 0.005
+    n1, n2 = comb(d, "nmosHV", wn, ln, ngn, N_X0, y0, y0 + wf)
+    p1, p2 = comb(d, "pmosHV", wp, lp, ngp, n2 + ROW_GAP, y0, y0 + wf)
+    # source buses with the taps under them
+    d.box("Metal1", n1, y0 - 2.0, n2, y0 - 0.6)
+    d.pcell("ptap1", {"w": um(n2 - n1), "l": "1u"}, n1, y0 - 2.0)
+    d.box("Metal1", p1, y0 - 2.0, p2, y0 - 0.6)
+    d.pcell("ntap1", {"w": um(p2 - p1), "l": "1u"}, p1, y0 - 2.0)
+    d.box("NWell", p1 - 0.62, y0 - 2.3, p2 + 0.62, y0 + wp / ngp + 0.62)
+    # input strap (Metal1) over both gate bars, output bus (Metal2)
+    d.box("Metal1", n1, y0 + wf + 0.32, p2, y0 + wf + 0.64)
+    d.label("Metal1", y_in, (n2 + p1) / 2, y0 + wf + 0.48)
+    d.box("Metal2", n1, y0 + wf + 1.2, p2, y0 + wf + 2.4)
+    d.label("Metal2", g_out, (n2 + p1) / 2, y0 + wf + 1.8)
+    return (n1, n2), (p1, p2)
+
+
+def draw_shdrv_out(ly):
+    top = ly.create_cell("shdrv_out")
+    d = Drawer(ly, top)
+    wf1 = math.ceil(max(G1N_W / G1N_NG, G1P_W / G1P_NG) / 0.005) * 0.005
+    y1 = 2.0
+    y2 = y1 + wf1 + 2.4 + 2.0 + 2.0
+    n_1, p_1 = inverter(d, G1N_W, G1N_L, G1N_NG, G1P_W, G1P_L, G1P_NG, y1, "y1", "g1")
+    n_2, p_2 = inverter(d, G2N_W, G2N_L, G2N_NG, G2P_W, G2P_L, G2P_NG, y2, "y2", "g2")
+    # Metal3 straps between the rows' source buses, every 10 um
+    for net, (a, b) in (("vss", (max(n_1[0], n_2[0]), min(n_1[1], n_2[1]))),
+                        ("vdrv", (max(p_1[0], p_2[0]), min(p_1[1], p_2[1])))):
+        n = max(1, int((b - a) / 10.0))
+        pitch = (b - a) / n
+        for i in range(n):
+            xc = round((a + (i + 0.5) * pitch) / 0.05) * 0.05
+            d.box("Metal3", xc - 1.0, y1 - 2.0, xc + 1.0, y2 - 0.6)
+            for yb in (y1 - 1.3, y2 - 1.3):
+                d.pcell("via_stack", {"vn_columns": 4, "vn_rows": 2,
+                                      "b_layer": "Metal1", "t_layer": "Metal3"}, xc, yb)
+            if i == 0:
+                d.label("Metal3", net, xc, (y1 + y2) / 2)
+    return top
+
+
+def main():
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    os.makedirs(OUT, exist_ok=True)
+    for draw in (draw_pixel2, draw_shdrv_out):
+        top = draw(ly)
+        opt = pya.SaveLayoutOptions()
+        opt.format = "GDS2"
+        opt.select_all_cells = False
+        opt.add_cell(top.cell_index())
+        ly.write(os.path.join(OUT, top.name + ".gds"), opt)
+        print("%s: %.2f x %.2f um" % (top.name, top.dbbox().width(), top.dbbox().height()))
+
+
+main()
