@@ -93,6 +93,8 @@ let g2_edges        = 0
 let g2_delay        = 0
 let m2_opens        = 0
 let vdrv_droop_pct  = 0
+let vdd_droop_pct   = 0
+let vdd_over_pct    = 0
 let ncoarse = 17
 let nfine   = 4
 let tstep   = sweep_step
@@ -239,6 +241,9 @@ while run < nrun
     let t_end = topen + tw + 600p
     meas tran vdrv0 find v(vdrv) at=$&t_pre
     meas tran vdrvmin min v(vdrv) from=$&topen to=$&t_end
+    meas tran vdd0 find v(vdd) at=$&t_pre
+    meas tran vddmin min v(vdd) from=$&topen to=$&t_end
+    meas tran vddmax max v(vdd) from=$&topen to=$&t_end
     let lo  = 0.1*vdrv0
     let hi  = 0.9*vdrv0
     let mid = 0.5*vdrv0
@@ -248,6 +253,8 @@ while run < nrun
     let const.d1_reverse_v    = vpd
     let const.g1_rise_ps      = g1r*1e12
     let const.vdrv_droop_pct  = 100*(vdrv0 - vdrvmin)/vdrv0
+    let const.vdd_droop_pct   = 100*(vdd0 - vddmin)/vdd0
+    let const.vdd_over_pct    = 100*(vddmax - vdd0)/vdd0
 
 * G2 measures only where G2 reached their levels: in a short window it may
 * never fall through M2's threshold, and a failed measure would void the run.
@@ -295,6 +302,8 @@ else
   echo "shutter: G2 never crossed M2's threshold, so M2 stayed off and m2_lag_ps is not measured"
 end
 echo "vdrv_droop_pct = $&vdrv_droop_pct"
+echo "vdd_droop_pct = $&vdd_droop_pct"
+echo "vdd_over_pct = $&vdd_over_pct"
 echo "vgs_max_v = $&vgs_max"
 echo "vgd_max_v = $&vgd_max"
 .endc
