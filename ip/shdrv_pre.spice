@@ -22,9 +22,9 @@
 XP11  a1_1  drn   vdrv vdrv sg13_hv_pmos w=30u  l=0.5u ng=4    $ untimed
 + as=7.95p ad=5.7p ps=47.1u pd=31.5u
 XN11  a1_1  drn   n11  vss  sg13_hv_nmos w=120u l=0.6u ng=12   $ stacked pair: half the idle leak at 0.3 V
-+ as=27.1p ad=24.3p ps=163u pd=135u
++ as=25.8p ad=22.8p ps=145u pd=125u
 XN11B n11   drn   vss  vss  sg13_hv_nmos w=120u l=0.6u ng=12
-+ as=27.1p ad=24.3p ps=163u pd=135u
++ as=25.8p ad=22.8p ps=145u pd=125u
 XP12  a1_2  a1_1  vdrv vdrv sg13_hv_pmos w=64u  l=0.5u ng=6    $ weak on purpose: sets M2's lag (P22 is its closing twin)
 + as=15.4p ad=12.2p ps=88.2u pd=66.3u
 XN12  a1_2  a1_1  vss  vss  sg13_hv_nmos w=80u  l=0.6u ng=8    $ fights P12 as the NAND stack fights P22
@@ -44,9 +44,9 @@ XN13  y1    a1_2  vss  vss  sg13_hv_nmos w=150u l=0.6u ng=16   $ y1 fall starts 
 XP21  a2_1  shut  vdrv vdrv sg13_hv_pmos w=30u  l=0.5u ng=4    $ as taper 1
 + as=7.95p ad=5.7p ps=47.1u pd=31.5u
 XN21  a2_1  shut  n21  vss  sg13_hv_nmos w=120u l=0.6u ng=12
-+ as=27.1p ad=24.3p ps=163u pd=135u
++ as=25.8p ad=22.8p ps=145u pd=125u
 XN21B n21   shut  vss  vss  sg13_hv_nmos w=120u l=0.6u ng=12
-+ as=27.1p ad=24.3p ps=163u pd=135u
++ as=25.8p ad=22.8p ps=145u pd=125u
 XP22  a2_2  a2_1  vdrv vdrv sg13_hv_pmos w=105u l=0.5u ng=10   $ closing pull-up; against P12, it carries the NAND's drains and stage 3's wider NMOS
 + as=23.1p ad=19.9p ps=130u pd=109u
 XP22B a2_2  x     vdrv vdrv sg13_hv_pmos w=10u  l=0.5u ng=2    $ holds a2_2 high while drn is low; never timed
