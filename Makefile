@@ -9,13 +9,13 @@ BUILD    := build
 export PDK_ROOT ?= /opt/pdk
 
 BENCHES  := shutter shutter_fast shutter_leak cds stability wake pd power channel \
-            levelup seqcheck clock_idle
+            levelup seqcheck clock_idle hold
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png $(BENCHES)
 
-build: rtl
+build: rtl layout
 
 # ---- sequencer for d_cosim ----
 rtl: $(BUILD)/rtl/seq.vvp

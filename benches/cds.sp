@@ -39,7 +39,8 @@ Xdec   vdrv vdd vrst 0 decap
 Vvgen  vgen   0 {vdd}
 Xgen   vdd vgen 0 iref iref_gen
 Vvrst  vrst_s 0 {vdd-dvrst}
-Rvrst  vrst_s vrst 100
+Rvrst  vrst_s vrst_l 1
+Lvrst  vrst_l vrst   1n
 Vvref  vref_s 0 {vref}
 Rvref  vref_s vref 10k
 

@@ -1,33 +1,10 @@
 * ==============================================================================
-* channel_env.inc: supplies, references, sequencer and load for the channel
+* channel_env.inc: supplies, sequencer and load for the channel
 * ==============================================================================
 * Each bench that includes this defines the commands (drn, shut), the light
 * (pd0, pd1 currents), start and hold, and the bias_clks count via seq_cosim.
 
-.include benches/iref_gen.inc
-
-* ---- supplies, each through 1 ohm and 1 nH ----
-Vvdd   vdd_s  0 {vdd}
-Rvdd   vdd_s  vdd_l 1
-Lvdd   vdd_l  vdd   1n
-Vvdrv  vdrv_s 0 {vdd}
-Rvdrv  vdrv_s vdrv_l 1
-Lvdrv  vdrv_l vdrv  1n
-Vvddd  vddd_s 0 {vddd}
-Rvddd  vddd_s vddd_l 1
-Lvddd  vddd_l vddd  1n
-
-* ---- references ----
-* IREF's output mirror runs from vdd and is counted with the macro; its
-* reference branch runs from the generator's own supply. vrst comes from the
-* chip's reference pins through 100 ohm and is decoupled inside.
-.param dvrst = 0.25
-Vvgen  vgen   0 {vdd}
-Xgen   vdd vgen 0 iref iref_gen
-Vvrst  vrst_s 0 {vdd-dvrst}
-Rvrst  vrst_s vrst 100
-Vvref  vref_s 0 {vref}
-Rvref  vref_s vref 10k
+.include benches/supplies.inc
 
 * ---- sequencer clock and reset, 1.2 V through 50 ohm ----
 Vclk   clk_s  0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)

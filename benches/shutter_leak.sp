@@ -39,7 +39,8 @@ VVDRV vdrv_s 0 {vdd}
 RVDRV vdrv_s vdrv_l 1
 LVDRV vdrv_l vdrv  1n
 VVRST vrst_s 0 {vdd-dvrst}
-RVRST vrst_s vrst  100
+RVRST vrst_s vrst_l 1
+LVRST vrst_l vrst  1n
 
 * ---- commands ----------------------------------------------------------------
 VDRN  drn_s  0 pwl(0 {vidle} {topen} {vidle} {topen+tedge} {vcmd} {tdrain+hold*1u} {vcmd} {tdrain+hold*1u+tedge} {vidle})

@@ -39,7 +39,8 @@ VVDRV vdrv_s 0 {vdd}
 RVDRV vdrv_s vdrv_l 1
 LVDRV vdrv_l vdrv  1n
 VVRST vrst_s 0 {vdd-dvrst}
-RVRST vrst_s vrst  100
+RVRST vrst_s vrst_l 1
+LVRST vrst_l vrst  1n
 
 * ---- commands ----------------------------------------------------------------
 VDRN  drn_s  0 pwl(0 {vidle} {topen} {vidle} {topen+tedge} {vcmd} {tdrain+hold*1u} {vcmd} {tdrain+hold*1u+tedge} {vidle})
@@ -95,6 +96,8 @@ let m2_opens        = 0
 let vdrv_droop_pct  = 0
 let vdd_droop_pct   = 0
 let vdd_over_pct    = 0
+let dark_below_well_mv = 0
+let pd_low_v        = 0
 let ncoarse = 17
 let nfine   = 4
 let tstep   = sweep_step
@@ -190,6 +193,18 @@ while run < nrun
   if run = 0
     let const.dark0 = sn0
     let const.dark1 = sn1
+    meas tran well find v(vdd) at=$&tread
+    let top = sn0
+    if sn1 > top
+      let top = sn1
+    end
+    let const.dark_below_well_mv = 1000*(well - top)
+  end
+  if kind = 2
+    let const.pd_low_v = vecmin(v(pd0))
+    if vecmin(v(pd1)) < const.pd_low_v
+      let const.pd_low_v = vecmin(v(pd1))
+    end
   end
   if run >= 3 & run < 3 + ncoarse
     let const.resp[run - 3] = (const.dark0 - sn0 + const.dark1 - sn1)/2
@@ -304,6 +319,8 @@ end
 echo "vdrv_droop_pct = $&vdrv_droop_pct"
 echo "vdd_droop_pct = $&vdd_droop_pct"
 echo "vdd_over_pct = $&vdd_over_pct"
+echo "dark_below_well_mv = $&dark_below_well_mv"
+echo "pd_low_v = $&pd_low_v"
 echo "vgs_max_v = $&vgs_max"
 echo "vgd_max_v = $&vgd_max"
 .endc

@@ -8,7 +8,7 @@ Design review
 The plan was reviewed twice before circuit work, by reading the requirements and the plan and
 working concrete cases through them. Nothing was simulated in either review. Each case below held
 for the plan, changed it, and has a test or run in the project. Results of those runs are in
-docs/review.md.
+doc/review.md.
 
 1. First review
 ---------------

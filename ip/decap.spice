@@ -3,7 +3,7 @@
 * ==============================================================================
 * Every plate is 75 x 75 um, the kit's largest MIM device (MIM.g), 8.4 pF.
 * Each supply pin sees 1 nH, so each bank is a direct part for the edge charge
-* plus a part damped near sqrt(L/C). 38 plates, 213,750 um2 of MIM.
+* plus a part damped near sqrt(L/C). 42 plates, 236,250 um2 of MIM.
 
 .subckt decap vdrv vdd vrst vss
 
@@ -22,6 +22,11 @@ XRVD   vdd   vdd_d  vss rsil     w=4u  l=5u               $ 11 ohm, near sqrt(1 
 XCVDD  vdd_d vss        cap_cmim w=75u l=75u m=1          $ 8.4 pF damped
 
 * ---- vrst: drain and reset switch sources --------------------------------------
-XCRS   vrst  vss        cap_cmim w=75u l=75u m=4          $ 34 pF: the closing edge moves vrst by 30 mV
+* The pin is a reference behind 1 nH like a supply. M1 returns a full-scale
+* pulse (170 fC) into vrst; the line must be back within 3 ns, before a window
+* that the pulse missed opens, so its bank is damped too.
+XCRS   vrst  vss        cap_cmim w=75u l=75u m=4          $ 34 pF direct: the closing edge moves vrst by 30 mV
+XRRS   vrst  vrst_d vss rsil     w=8u  l=5u               $ 5.5 ohm, near sqrt(1 nH / 34 pF)
+XCRSD  vrst_d vss       cap_cmim w=75u l=75u m=4          $ 34 pF damped
 
 .ends decap

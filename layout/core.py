@@ -11,9 +11,9 @@ import pya
 
 # ---- shdrv_out sizes (ip/shdrv_out.spice): W and L in um, fingers ------------
 G1P_W, G1P_L, G1P_NG = 700.0, 0.5, 70     # G1 pull-up
-G1N_W, G1N_L, G1N_NG = 260.0, 0.6, 26     # G1 pull-down
-G2P_W, G2P_L, G2P_NG = 580.0, 0.5, 58     # G2 pull-up
-G2N_W, G2N_L, G2N_NG = 260.0, 0.6, 26     # G2 pull-down
+G1N_W, G1N_L, G1N_NG = 100.0, 0.6, 10     # G1 pull-down
+G2P_W, G2P_L, G2P_NG = 680.0, 0.5, 68     # G2 pull-up
+G2N_W, G2N_L, G2N_NG = 300.0, 0.6, 30     # G2 pull-down
 
 OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 

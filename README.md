@@ -59,7 +59,7 @@ the corners tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, 
 The wake-up figure is the time from start to pixel 0's valid output, because frame 1 already lies
 within 1 mV of the held reference there. Two budgets of the design are missed while every row
 above holds: M2's turn-on lag (67 ps at slow_cold, -12 ps at fast_hot, budget 0 to 50 ps) and the
-storage hold droop at fast_hot (1.26 % of full scale, budget 0.1 %). docs/failures.md gives their
+storage hold droop at fast_hot (1.26 % of full scale, budget 0.1 %). doc/failures.md gives their
 causes and the attempts made, and signoff/pending lists them.
 
 ## 3. Getting started
@@ -109,7 +109,7 @@ The channel's ports are listed below.
 
 The sequencer's ports are listed below; it runs at 50 MHz. Its clock must stop at the source while
 the channel is idle, because a clock gate and a clock tree fed by a free-running 50 MHz clock draw
-more than the power-down limit on their own (docs/review.md, R2). The sequencer will raise an
+more than the power-down limit on their own (doc/review.md, R2). The sequencer will raise an
 asynchronous clock request on start for that, and the wake-up time will count the clock's restart;
 neither is built yet.
 

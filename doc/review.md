@@ -17,9 +17,9 @@ The table below gives each finding of the first review with its test or run and 
 | D3 | wake bench at slow_hot and slow_cold (CI run). Recorded runs: `signoff sim signoff/miyal.toml wake --corner slow_hot --at bias_clks=2` and `--at bias_clks=0`. | wake_us 0.771 us at slow_hot and at slow_cold (limit 1 us). With bias_clks = 2, 0.611 us, still met: the bias restarts within the 200 ns auto-zero phase, so a cut to 2 clocks does not fail the figure. With bias_clks = 0 (no bias phase), 1.111 us, missed: pixel 0's output stays more than 1 mV from the reference and only pixel 1's counts. The bench can fail, and the default of 10 clocks leaves the margin of the first run. The first version of the bench compared the held reference with the first frame after power-up, which starts from the operating point; that frame read 30 mV off, so the bench now reads and discards one frame first. |
 | D4 | pd bench counts vdd, vdrv and vddd from a transient after a frame, at fast_hot. | CI run, fast_hot: 0.437 uA in all (vdd 0.017 uA, vdrv 0.353 uA, vddd 0.067 uA), limit 2 uA. The synthesized sequencer is not in the bench yet: d_cosim draws no supply current. signoff/pending lists it. |
 | D5 | The shutter bench prints D1's reverse bias (`d1_reverse_v`); the pd bench prints the vddd current alone (`ipd_vddd_ua`). | d1_reverse_v equals VDD at every corner (3.3 V at tt). The pd bench reads 0.067 uA on vddd alone at fast_hot (CI run), so no level shifter crowbars its input side. |
-| D6 | cds bench at fast_hot prints the hold droop (`droop_pct`, % of full scale) at pixel 1's real hold time. | CI run: 1.26 % of full scale at fast_hot, 0.17 % at tt, 0.04 % at slow_hot, 0.16 % at slow_cold, against a budget of 0.1 %. The INL row still holds (0.64 % at fast_hot). The cause and three attempts are in docs/failures.md (2.9); the third met the budget (0.047 %) but moved three driver budgets further out and is not taken. The miss stands in signoff/pending. |
+| D6 | cds bench at fast_hot prints the hold droop (`droop_pct`, % of full scale) at pixel 1's real hold time. | CI run: 1.26 % of full scale at fast_hot, 0.17 % at tt, 0.04 % at slow_hot, 0.16 % at slow_cold, against a budget of 0.1 %. The INL row still holds (0.64 % at fast_hot). The cause and three attempts are in doc/failures.md (2.9); the third met the budget (0.047 %) but moved three driver budgets further out and is not taken. The miss stands in signoff/pending. |
 | D7 | The shutter bench prints the worst abs VGS and VGD over every run (`vgs_max_v`, `vgd_max_v`) and the vdrv droop (`vdrv_droop_pct`). | CI run, fast_hot: worst abs VGS 3.68 V and VGD 3.69 V, above the 3.3 V rating of the process specification as the review expected at 3.6 V; the datasheet must state it. vdrv droop 2.98 % (budget 3 %). At tt: 3.37 V, 3.40 V and 2.42 %. |
-| D8 | The shutter bench prints the far-row G1 and G2 10-90 % edge times and their delay difference at every corner. | CI run, far-row G1/G2 10-90 % rise in ps: tt 91/96, slow_hot 120/127, slow_cold 90/97, fast_hot 101/103 (budget 150 at slow_hot). G1/G2 delay difference: 4.0, -4.0, 3.1 and 3.6 ps (budget 10 ps). M2's turn-on after M1's turn-off: 31, 47, 67 and -12 ps, outside the 0 to 50 ps budget at slow_cold and fast_hot; listed in signoff/pending, with the attempts in docs/failures.md (2.7). |
+| D8 | The shutter bench prints the far-row G1 and G2 10-90 % edge times and their delay difference at every corner. | CI run, far-row G1/G2 10-90 % rise in ps: tt 91/96, slow_hot 120/127, slow_cold 90/97, fast_hot 101/103 (budget 150 at slow_hot). G1/G2 delay difference: 4.0, -4.0, 3.1 and 3.6 ps (budget 10 ps). M2's turn-on after M1's turn-off: 31, 47, 67 and -12 ps, outside the 0 to 50 ps budget at slow_cold and fast_hot; listed in signoff/pending, with the attempts in doc/failures.md (2.7). |
 | D9 | cds bench at slow_cold prints col's lowest level during pixel 1's read and the column sink's margin (`col_low_v`, `colsrc_margin_v`); the channel bench reads pixel 1 after pixel 0. | CI run, slow_cold: col's lowest level 0.972 V, the sink leaves saturation at 0.383 V, margin 0.589 V (plan 0.3 V). slow_hot: 0.966 V and 0.516 V. The channel bench reads pixel 1 after pixel 0 at every corner. |
 | D10 | levelup bench: the kit level shifter alone, driven through 300 ohm with 100 ps edges, 280 fF of switch gates. `signoff sim signoff/miyal.toml levelup --corner C`. | tt: rise delay 1.20 ns, fall 1.14 ns. slow_cold: 1.95 ns and 1.49 ns. slow_cold with VDD at 3.6 V: 2.14 ns and 1.82 ns. fast_hot: 0.95 ns and 1.05 ns. Full swing at every corner. The worst delay is a tenth of a 20 ns clock. |
 | D11 | Over-range run: ten times the full-scale charge 3 ns before the opening, in shutter_leak with `--at overrange=1` (off in CI): `signoff sim signoff/miyal.toml shutter_leak --corner C --at overrange=1`. | Charge collected, of the peak: 0.089 % at tt, 0.067 % at fast_hot. The slow_hot run did not finish within 15 minutes and was stopped, so slow_hot is not recorded. During that pulse pd falls far below ground in the kit's diode model (about -14 V), so the stress figures of that run are a model artefact and not a rating case. |
