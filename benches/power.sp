@@ -33,8 +33,9 @@ Vstart start_s 0 pwl(0 0 {tx1+tsd} 0 {tx1+tsd+0.1n} {vddd} {tx1+tsd+40n} {vddd} 
 Rstart start_s start 50
 Vhold hold 0 0
 
-* supply power as a node, so that the average is one meas
-Bpow pow 0 v=-(v(vdd_s)*i(Vvdd) + v(vdrv_s)*i(Vvdrv) + v(vddd_s)*i(Vvddd))
+* supply power as a node, so that the average is one meas; the reset line
+* counts as a supply
+Bpow pow 0 v=-(v(vdd_s)*i(Vvdd) + v(vdrv_s)*i(Vvdrv) + v(vddd_s)*i(Vvddd) + v(vrst_s)*i(Vvrst))
 .save v(pow) v(busy)
 
 .control

@@ -1,8 +1,9 @@
 * ==============================================================================
 * shutter_sweep.inc: shutter response sweep over both live pixels
 * ==============================================================================
-* The including deck sets the command window tw and the coarse sweep grid
-* (sweep_first, sweep_step). Each run writes one line to shutter_points.txt
+* The including deck sets the command window tw, the coarse sweep grid
+* (sweep_first, sweep_step) and dark_only, which stops after the dark run and
+* its edge figures. Each run writes one line to shutter_points.txt
 * (run kind, pulse time after the opening command, both storage nodes at the
 * read time); meas/shutter.py turns them into fwhm_ns and peak_pct. Every
 * response is a difference from the dark run of the same commands, corner and
@@ -69,6 +70,7 @@ ILIGHT1 pd1 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
 IVT   vt_g 0 0.8u
 XVT   vt_g vt_g vrst vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
 
+.csparam dark_only={dark_only}
 .csparam topen={topen}
 .csparam tw={tw}
 .csparam tread={tread}
@@ -112,6 +114,9 @@ let const.n = 0
 * coarse interval that holds a half level of the mean response.
 let run = 0
 let nrun = 3 + ncoarse + 2*nfine
+if dark_only = 1
+  let nrun = 1
+end
 while run < nrun
   let kind = 1
   let tpnow = 1n
@@ -320,7 +325,9 @@ echo "vdrv_droop_pct = $&vdrv_droop_pct"
 echo "vdd_droop_pct = $&vdd_droop_pct"
 echo "vdd_over_pct = $&vdd_over_pct"
 echo "dark_below_well_mv = $&dark_below_well_mv"
-echo "pd_low_v = $&pd_low_v"
+if dark_only = 0
+  echo "pd_low_v = $&pd_low_v"
+end
 echo "vgs_max_v = $&vgs_max"
 echo "vgd_max_v = $&vgd_max"
 .endc

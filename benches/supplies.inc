@@ -21,7 +21,8 @@ Lvddd  vddd_l vddd  1n
 * chip's reference pins through 1 ohm and 1 nH and is decoupled inside.
 .param dvrst = 0.25
 Vvgen  vgen   0 {vdd}
-Xgen   vdd vgen 0 iref iref_gen
+Xgen   vdd vgen 0 iref_g iref_gen
+Viref  iref_g iref 0
 Vvrst  vrst_s 0 {vdd-dvrst}
 Rvrst  vrst_s vrst_l 1
 Lvrst  vrst_l vrst   1n

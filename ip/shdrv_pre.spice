@@ -31,8 +31,8 @@ XN12  a1_2  a1_1  vss  vss  sg13_hv_nmos w=80u  l=0.6u ng=8    $ fights P12 as t
 + as=18.2p ad=15.2p ps=104u pd=83u
 XND1  vss   a1_1  vss  vss  sg13_hv_nmos w=60u  l=0.6u ng=6    $ gate load only: a1_1 loaded as a2_1
 + as=14.4p ad=11.4p ps=82.9u pd=62.3u
-XPX   x     a1_1  vdrv vdrv sg13_hv_pmos w=40u  l=0.5u ng=4    $ x rises with drn: M2's opening path
-+ as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XPX   x     a1_1  vdrv vdrv sg13_hv_pmos w=34u  l=0.5u ng=4    $ x rises with drn: M2's opening path, sized for its lag
++ as=9.0p ad=6.5p ps=53u pd=35.3u
 XNX   x     a1_1  vss  vss  sg13_hv_nmos w=20u  l=0.6u ng=2
 + as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XP13  y1    a1_2  vdrv vdrv sg13_hv_pmos w=240u l=0.5u ng=24   $ as P23, so a1_2 and a2_2 carry one load
