@@ -86,7 +86,7 @@ Rrsel1 rsel1_s rsel1_n 50
 * ---- channel read-out path ----
 Xcol   vdd vrst 0 g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1 column
 Xbias  vdd 0 iref en vbn vbnc vbp vbpc bias
-Xsrc   0 col vbn vbnc en colsrc
+Xsrc   0 vrst vdd col vbn vbnc en colsrc
 Xcds   vdd 0 col vref out az smp en vbn vbnc vbp vbpc cds
 Xload  out 0 cap_cmim w=25.82u l=25.82u
 
@@ -95,7 +95,7 @@ Xload  out 0 cap_cmim w=25.82u l=25.82u
 * i(vcolr) is negative: the sink draws from the source.
 Iirefr 0 irefr 10u
 Xbiasr vdd 0 irefr vdd vbnr vbncr vbpr vbpcr bias
-Xsrcr  0 colr vbnr vbncr vdd colsrc
+Xsrcr  0 vrst vdd colr vbnr vbncr vdd colsrc
 Vcolr  colr 0 pwl(0 0 {tstop} 1.5)
 
 * ---- times for meas.inl ----

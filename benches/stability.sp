@@ -34,7 +34,7 @@ Rvrefa vrefa_s vrefa 10k
 XCRa   vrefa 0 cap_cmim w=36.51u l=36.51u
 Xbiasa vdd 0 irefa high vbna vbnca vbpa vbpca bias
 Xcola  vdd vrst 0 low high high low high low cola pd0a pd1a column
-Xsrca  0 cola vbna vbnca high colsrc
+Xsrca  0 vrst vdd cola vbna vbnca high colsrc
 XSSNa  cola high cza 0   sg13_hv_nmos w=2u  l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XSSPa  cola low  cza vdd sg13_hv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XCSa   cza  na   cap_cmim w=28.87u l=28.87u
@@ -58,7 +58,7 @@ Rvrefb vrefb_s vrefb 10k
 XCRb   vrefb 0 cap_cmim w=36.51u l=36.51u
 Xbiasb vdd 0 irefb high vbnb vbncb vbpb vbpcb bias
 Xcolb  vdd vrst 0 low high high low high low colb pd0b pd1b column
-Xsrcb  0 colb vbnb vbncb high colsrc
+Xsrcb  0 vrst vdd colb vbnb vbncb high colsrc
 XSSNb  colb high czb 0   sg13_hv_nmos w=2u  l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XSSPb  colb low  czb vdd sg13_hv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XCSb   czb  nb   cap_cmim w=28.87u l=28.87u

@@ -6,8 +6,10 @@ Design review
 =============
 
 The plan was reviewed twice before circuit work, by reading the requirements and the plan and
-working concrete cases through them. Nothing was simulated in either review. Each case below held
-for the plan, changed it, and has a test or run in the project. Results of those runs are in
+working concrete cases through them, and twice more after the first channel landed: once against
+the landed netlists and benches, with short runs, and once against the revised plan, by hand. Each
+case below held, changed the plan, and has a test or run in the project, or is listed in
+signoff/pending with the rule that the coming work must meet. Results of those runs are in
 doc/review.md.
 
 1. First review
@@ -130,4 +132,123 @@ broken design.
      - high
      - Once pixel2 and shdrv_out are drawn, the shutter benches run their extracted netlists
        together in the full column at every corner, and the FWHM and peak rows take that run.
+     - signoff/miyal.toml gives pixel2 and shdrv_out their layouts; every bench runs the
+       extracted core
+
+3. Review of the first landed channel
+-------------------------------------
+
+The landed netlists, benches and CI logs were read against the specification and worked through
+with short runs. L6 to L8 concern the sequencer and are listed in signoff/pending until it is
+reworked; the rule each must meet is given in the fix column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The bias block dumped IREF to vss in power-down. A real generator feeds it from a supply, so
+       the macro drew about 10.4 uA asleep against a 2 uA limit; an ideal source from ground hid it.
+     - high
+     - In power-down a PMOS switch opens the iref path, so the generator's output rises to its rail
+       and carries nothing. The benches model the generator as a PMOS mirror on vdd.
+     - pd bench counts the generator's mirror and prints iref_asleep_ua; planted fault
+       tests/faults/bias_switch_enable.patch
+   * - L2
+     - smp_n idled high, so the first-stage PMOS leaked whenever the command sat below vdrv (2.6 uA
+       at 3.2 V, fast_hot).
+     - high
+     - Both commands idle low: drn rises to open and shut rises to close.
+     - pd bench at fast_hot with the commands idle at 0.3 V
+   * - L3
+     - Decoupling plates of 300 x 300 and 100 x 100 um break the kit's MIM.g maximum, so a drawn
+       driver fails DRC; the channel carried 0.31 mm2 of MIM.
+     - high
+     - Decoupling moves to the decap leaf, in plates of 75 x 75 um, sized from the measured droop.
+     - DRC of the drawn core (signoff/core.toml); vdrv and vdd droop printed by the edges bench
+   * - L4
+     - The dark store sat 64 to 100 mV above VDD, forward-biasing the storage junctions (droop
+       1.26 % at fast_hot), and the armed level decayed with the wait. rshunt masked it.
+     - high
+     - M1 and MR take their source from a reset line vrst 0.25 V under vdd; rshunt removed.
+     - hold bench (row armed_hold) at tt and fast_hot; dark store against the well printed by the
+       edges bench; hold droop by the cds bench
+   * - L5
+     - The channel bench's in-window pulse sat on the response's rising flank: 67 % collected at
+       slow_hot, 2.2 % per 10 ps.
+     - medium
+     - The pulse sits midway between M1's and M2's measured turn-off at the far row.
+     - channel bench prints the pulse time against G1's far-row half rise
+   * - L6
+     - An exposure during read-out lands in pixel 0's reset sample and leaves a ghost in the next
+       dark frame.
+     - high
+     - The sequencer arms both pixels at the end of every frame; no window may open while the
+       sequencer is busy, arming included.
      - not built yet; listed in signoff/pending
+   * - L7
+     - A start covering only the two clocks after reset release is lost; a start in the last two
+       clocks of a frame starts a new one.
+     - medium
+     - The accepted start windows are stated in the port table, and the logic bench checks them.
+     - not built yet; listed in signoff/pending
+   * - L8
+     - With the clock stopped at its source, a short start or one that fell and rose while stopped
+       is lost, hold never reaches bias_en, and a reset release never arms the pixels.
+     - high
+     - start is captured asynchronously; clk_req also covers hold changes and reset release; the
+       clock gate's enable comes from registered state.
+     - not built yet; listed in signoff/pending
+
+4. Review of the revised plan
+-----------------------------
+
+The plan as revised for L1 to L8 was read again by hand. P1 concerns the sequencer and is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With arming at every frame end and the clock request built from busy, the clock stops with MR
+       on in both pixels, so every frame after the first reads the reset level.
+     - high
+     - clk_req is the start flop or a registered run flag, high while the phase is not IDLE (ARM
+       included), while bias_en differs from the synchronised hold, and until the arming after
+       reset ends; busy covers ARM.
+     - not built yet; listed in signoff/pending
+   * - P2
+     - With sn armed below VDD and pd at VDD, M2 leaks sn up to VDD within 1 ms at fast_hot: 11 %
+       of full scale.
+     - high
+     - M1 and MR share one reset line, so pd and sn idle at one level.
+     - hold bench, row armed_hold at tt and fast_hot
+   * - P3
+     - A reset line below the well by the pedestal alone leaves the dark store 29 to 44 mV above
+       VDD at fast_hot.
+     - medium
+     - The line sits 0.25 V under vdd, the pedestals times (C1+Cd)/C1 plus MR's.
+     - edges bench prints the dark store against the well at every corner
+   * - P4
+     - 50 pF of vdrv decoupling counts G1's line alone; the opening also charges taper B's final
+       gates, stage 3 and the crowbar, so it droops 8 to 11 %.
+     - medium
+     - vdrv bank sized from the measured charge (25 pC at fast_hot) and damped near sqrt(L/C).
+     - edges bench prints vdrv_droop_pct at every corner
+   * - P5
+     - Closing on a falling command put the command levels into the window: 62 ps spread.
+     - medium
+     - Both window edges come from rising commands through identical first stages; taper B
+       takes drn for M2's opening.
+     - recorded shutter run at fast_hot with the commands at 3.0 V

@@ -21,13 +21,20 @@ Xlu6 vddd vdd vss ctl6 rsel1_l   sg13g2_LevelUp
 Xren  en_l    en      Rparasitic R=30
 Xraz  az_l    az      Rparasitic R=30
 Xrsmp smp_l   smp     Rparasitic R=30
-Xrp0  prst0_l prst0_n Rparasitic R=150
-Xrp1  prst1_l prst1_n Rparasitic R=150
 Xrs0  rsel0_l rsel0_n Rparasitic R=150
 Xrs1  rsel1_l rsel1_n Rparasitic R=150
 Xcen  en      vss cparasitic c=40f
 Xcaz  az      vss cparasitic c=30f
 Xcsmp smp     vss cparasitic c=30f
+
+* ---- storage reset, slowed ----
+* MR's channel charge then drains into vrst while MR turns off: its pedestal
+* on the store falls from 28 mV at tt to a few mV. 100 kohm and 100 fF rise
+* in about 10 ns, well inside the three-clock reset phase.
+XRP0  prst0_l prst0_n vss rhigh    w=0.5u l=68u              $ 200 kohm at tt
+XRP1  prst1_l prst1_n vss rhigh    w=0.5u l=68u
+XCP0  prst0_n vss         cap_cmim w=8.2u l=8.2u             $ 100 fF
+XCP1  prst1_n vss         cap_cmim w=8.2u l=8.2u
 
 * ---- shutter driver, on its own supply pin ----
 Xpre  vdrv vss drn shut y1 y2 shdrv_pre
@@ -41,7 +48,7 @@ Xcol  vdd vrst vss g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1 column
 
 * ---- read-out ----
 Xbias vdd vss iref en vbn vbnc vbp vbpc             bias
-Xsrc  vss col vbn vbnc en                           colsrc
+Xsrc  vss vrst vdd col vbn vbnc en                  colsrc
 Xcds  vdd vss col vref out az smp en vbn vbnc vbp vbpc cds
 
 .ends channel

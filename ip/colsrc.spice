@@ -1,8 +1,12 @@
 * ==============================================================================
 * colsrc.spice: cascoded 30 uA column current sink
 * ==============================================================================
+* While idle the rows stay selected with the sink off, so col would creep up
+* towards sn - Vt in subthreshold for milliseconds and lift every armed store
+* through its follower's gate-source capacitance (1.2 mV in 1 ms at tt). MCL
+* parks col at the reset line instead, where the followers are cut off.
 
-.subckt colsrc vss col vbn vbnc en
+.subckt colsrc vss vrst vdd col vbn vbnc en
 
 XMC    col   vbnc  n1    vss  sg13_hv_nmos w=5u    l=0.6u ng=1 m=3  $ three cascode units
 + as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
@@ -10,5 +14,9 @@ XMS    n1    vbn   n2    vss  sg13_hv_nmos w=2.5u  l=1u   ng=1 m=3  $ three sink
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XME    n2    en    vss   vss  sg13_hv_nmos w=10u   l=0.6u ng=1      $ enable, 10 mV at 30 uA
 + as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+
+* ---- idle clamp ----
+XMCL   col   en    vrst  vdd  sg13_hv_pmos w=1u    l=0.5u ng=1      $ on while en is low; small, off the read-out's col
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends colsrc

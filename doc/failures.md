@@ -38,6 +38,19 @@ converged. Adding `rshunt=1e12` to the simulator options (1 Tohm from every node
 node at 3.3 V) made the operating point converge; the leakage it adds is three orders below the
 power-down budget.
 
+### 1.6a Operating point without rshunt
+With rshunt removed, the whole-channel operating point failed again (gmin and source stepping, then
+the transient operating point, "timestep too small"), and the first hold runs, converged with a
+looser vntol, showed the armed storage node falling by 80 mV in 1 ms at tt and 93 mV at fast_hot,
+the same at both temperatures. The devices on the storage node leak 0.13 pA at fast_hot in a
+stand-alone operating point, so the 10 pA came from the simulator: ngspice's default gmin of 1 pS
+on every device node is a shunt of the same kind as rshunt. Test resistors of 1 Tohm on the
+powered-down read-out's nodes (stack mid-nodes of the bias block and the column sink, the OTA's
+inner nodes, Cs, Cf and out) showed that these nodes, which carry femtoamps in power-down, were the
+ones the solver could not settle against it. Fixed with gmin = 1e-15 in the simulator options: the
+operating point converges by dynamic gmin stepping, and the armed drift is the junctions' own,
++1.35 mV in 1 ms at fast_hot (`signoff sim signoff/miyal.toml hold`, rerun raw with each option).
+
 ### 1.7 First frame after power-up
 The first whole-channel runs read the dark frame 33 mV above the later frames, and the first wake
 run never settled: frame 1 read 30 mV off the held reference at slow_hot. Both benches had made
