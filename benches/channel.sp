@@ -77,7 +77,7 @@ XVT   vt_g vt_g vrst vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u p
 
 .control
 * ---- frame 0 edges at the far row ----
-tran 5p $&tprobe 0 5p
+tran 20p $&tprobe 0 50p
 let t_arm = tx0 - 1n
 meas tran vlevel find v(vt_g) at=$&t_arm
 meas tran vhalf find v(vdd) at=$&t_arm

@@ -29,8 +29,9 @@ Xcsmp smp     vss cparasitic c=30f
 
 * ---- storage reset, slowed ----
 * MR's channel charge then drains into vrst while MR turns off: its pedestal
-* on the store falls from 28 mV at tt to a few mV. 100 kohm and 100 fF rise
-* in about 10 ns, well inside the three-clock reset phase.
+* on the store is 2.7 mV at tt and 3.8 mV at fast_hot, against 28 and 36 mV
+* behind the level shifter alone. 200 kohm and 100 fF rise in about 20 ns,
+* inside the three-clock reset phase.
 XRP0  prst0_l prst0_n vss rhigh    w=0.5u l=68u              $ 200 kohm at tt
 XRP1  prst1_l prst1_n vss rhigh    w=0.5u l=68u
 XCP0  prst0_n vss         cap_cmim w=8.2u l=8.2u             $ 100 fF

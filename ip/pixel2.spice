@@ -12,7 +12,11 @@
 * constant), so it cannot be that fast capacitance; a MIM capacitor on pd is.
 * M1 and MR take their source from the reset line vrst, 0.25 V under the
 * n-well at vdd, so pd and sn idle at one level and the dark store, lifted by
-* the switches' pedestals, stays below the well at every corner.
+* the switches' pedestals, stays below the well at every corner. Armed, sn
+* is isolated for as long as the wait before a trigger; the p+ edges of M2 and
+* MR on sn draw 0.15 pA from the well at fast_hot (1.7 mV in 1 ms), which the
+* n+ junctions of MK, an off NMOS with both ends on sn, return to the
+* substrate.
 
 .subckt pixel2 vdd vrst vss g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1
 
@@ -24,8 +28,10 @@ XM1_0  pd0  g1      vrst vdd  sg13_hv_pmos w=4.0u l=0.5u ng=1   $ drain switch, 
 XM2_0  sn0  g2      pd0  vdd  sg13_hv_pmos w=4.0u l=0.5u ng=1   $ sampling switch, width of the strip; 0.8 mA moves full scale in 0.15 ns
 + as=1.20p ad=1.36p ps=4.60u pd=8.68u
 XC1_0  sn0  vss               cap_cmim     w=8.2u l=8.2u        $ storage, 100 fF
-XMR_0  sn0  prst0_n vrst vdd  sg13_hv_pmos w=0.5u l=1.0u ng=1   $ storage reset, long for low hold leakage
+XMR_0  sn0  prst0_n vrst vdd  sg13_hv_pmos w=0.5u l=0.5u ng=1   $ storage reset, small for a small pedestal
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMK_0  sn0  vss     sn0  vss  sg13_hv_nmos w=4.0u l=0.6u ng=1   $ leak twin: its n+ junction draws what M2's and MR's p+ edges feed sn at 85 C
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMS_0  fd0  sn0     col  vss  sg13_hv_nmos w=4.2u l=0.6u ng=1   $ follower W/L 7, headroom against col load
 + as=1.43p ad=1.43p ps=9.08u pd=9.08u
 XMRS_0 fd0  rsel0_n vdd  vdd  sg13_hv_pmos w=2.0u l=0.5u ng=1   $ row select on the drain side, 80 mV at 30 uA
@@ -39,8 +45,10 @@ XM1_1  pd1  g1      vrst vdd  sg13_hv_pmos w=4.0u l=0.5u ng=1
 XM2_1  sn1  g2      pd1  vdd  sg13_hv_pmos w=4.0u l=0.5u ng=1
 + as=1.20p ad=1.36p ps=4.60u pd=8.68u
 XC1_1  sn1  vss               cap_cmim     w=8.2u l=8.2u
-XMR_1  sn1  prst1_n vrst vdd  sg13_hv_pmos w=0.5u l=1.0u ng=1
+XMR_1  sn1  prst1_n vrst vdd  sg13_hv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMK_1  sn1  vss     sn1  vss  sg13_hv_nmos w=4.0u l=0.6u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMS_1  fd1  sn1     col  vss  sg13_hv_nmos w=4.2u l=0.6u ng=1
 + as=1.43p ad=1.43p ps=9.08u pd=9.08u
 XMRS_1 fd1  rsel1_n vdd  vdd  sg13_hv_pmos w=2.0u l=0.5u ng=1
