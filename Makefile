@@ -8,7 +8,7 @@ CORNER   ?= tt
 BUILD    := build
 export PDK_ROOT ?= /opt/pdk
 
-BENCHES  := shutter shutter_fast shutter_leak edges cds stability wake pd power channel \
+BENCHES  := shutter shutter_fast shutter_leak edges pair cds stability wake pd power channel \
             levelup seqcheck clock_idle hold
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))

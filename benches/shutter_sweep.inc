@@ -2,8 +2,9 @@
 * shutter_sweep.inc: shutter response sweep over both live pixels
 * ==============================================================================
 * The including deck sets the command window tw, the coarse sweep grid
-* (sweep_first, sweep_step) and dark_only, which stops after the dark run and
-* its edge figures. Each run writes one line to shutter_points.txt
+* (sweep_first, sweep_step) and dark_only: 1 stops after the dark run and its
+* edge figures; 2 adds one light run at the centre of the switch window and
+* prints how well the two pixels match there. Each run writes one line to shutter_points.txt
 * (run kind, pulse time after the opening command, both storage nodes at the
 * read time); meas/shutter.py turns them into fwhm_ns and peak_pct. Every
 * response is a difference from the dark run of the same commands, corner and
@@ -100,6 +101,8 @@ let vdd_droop_pct   = 0
 let vdd_over_pct    = 0
 let dark_below_well_mv = 0
 let pd_low_v        = 0
+let pair_match_pct  = 0
+let pair_signal_mv  = 0
 let ncoarse = 17
 let nfine   = 4
 let tstep   = sweep_step
@@ -117,20 +120,28 @@ let nrun = 3 + ncoarse + 2*nfine
 if dark_only = 1
   let nrun = 1
 end
+if dark_only = 2
+  let nrun = 2
+end
+let pair_tp = 0
 while run < nrun
   let kind = 1
   let tpnow = 1n
   if run = 0
     let kind = 0
   end
-  if run = 1
+  if run = 1 & dark_only = 0
     let kind = 3
   end
-  if run = 2
+  if run = 2 & dark_only = 0
     let kind = 2
   end
   if run >= 3 & run < 3 + ncoarse
     let tpnow = tfirst + (run - 3)*tstep
+  end
+  if dark_only = 2 & run = 1
+    let kind = 1
+    let tpnow = pair_tp
   end
   if run = 3 + ncoarse
     let peak = vecmax(resp)
@@ -214,6 +225,12 @@ while run < nrun
   if run >= 3 & run < 3 + ncoarse
     let const.resp[run - 3] = (const.dark0 - sn0 + const.dark1 - sn1)/2
   end
+  if dark_only = 2 & run = 1
+    let r0 = const.dark0 - sn0
+    let r1 = const.dark1 - sn1
+    let const.pair_match_pct = 200*abs(r0 - r1)/(r0 + r1)
+    let const.pair_signal_mv = 500*(r0 + r1)
+  end
   echo "$&kind $&tpnow $&sn0 $&sn1" >> shutter_points.txt
 
 * oxide stress over every run
@@ -270,6 +287,10 @@ while run < nrun
     meas tran g1r trig v(xcol.g1_16) val=$&lo rise=1 targ v(xcol.g1_16) val=$&hi rise=1
     meas tran d1 trig v(drn) val=$&mid rise=1 targ v(xcol.g1_16) val=$&mid rise=1
     meas tran toff when v(xcol.g1_16)=$&vlevel rise=1
+    if dark_only = 2
+      meas tran tcl when v(xcol.g2_16)=$&vlevel rise=1
+      let const.pair_tp = (toff + tcl)/2 - topen
+    end
     let const.d1_reverse_v    = vpd
     let const.g1_rise_ps      = g1r*1e12
     let const.vdrv_droop_pct  = 100*(vdrv0 - vdrvmin)/vdrv0
@@ -327,6 +348,10 @@ echo "vdd_over_pct = $&vdd_over_pct"
 echo "dark_below_well_mv = $&dark_below_well_mv"
 if dark_only = 0
   echo "pd_low_v = $&pd_low_v"
+end
+if dark_only = 2
+  echo "pair_signal_mv = $&pair_signal_mv"
+  echo "pair_match_pct = $&pair_match_pct"
 end
 echo "vgs_max_v = $&vgs_max"
 echo "vgd_max_v = $&vgd_max"
