@@ -22,6 +22,7 @@ LAYERS = {
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "ThickGateOx": (44, 0),
 }
 LABEL_DT = 25                              # pin text datatype
 
@@ -94,6 +95,7 @@ PIX_W = 24.0                   # cell width
 XS = 8.0                       # strip: x from XS to XS + 4
 LANE = {"vss": 0.5, "g1": 6.8, "g2": 13.0, "vrst": 13.8, "vdd": 14.6, "col": 21.7}
 LANE_W = 0.4
+XK = 17.75                     # MK's active: 0.65 um from the n-well (NW.d1)
 
 
 def pixel_half(d, n):
@@ -125,13 +127,13 @@ def pixel_half(d, n):
     d.box("Metal1", 5.0, 7.0, 5.3, y_pd)
 
     # -- MR: storage reset, sn (left) to vrst (right), gate prst_n below --
-    d.pcell("pmosHV", {"w": "0.5u", "l": "1u", "ng": "1"}, 10.0, 12.3)
+    d.pcell("pmosHV", {"w": "0.5u", "l": "0.5u", "ng": "1"}, 10.0, 12.3)
     d.box("Metal1", 10.07, 12.8, 10.23, y_sn + 0.08)
-    d.box("Metal1", 11.45, 12.4, LANE["vrst"] + 0.15, 12.7)
+    d.box("Metal1", 10.95, 12.4, LANE["vrst"] + 0.15, 12.7)
     d.via(LANE["vrst"], 12.55, "Metal1", "Metal2")
-    d.box("GatPoly", 10.34, 11.6, 11.34, 12.3)
-    d.polycon(10.84, 11.80)
-    d.via(10.84, 11.80, "Metal1", "Metal4")
+    d.box("GatPoly", 10.34, 11.6, 10.84, 12.3)
+    d.polycon(10.59, 11.80)
+    d.via(10.59, 11.80, "Metal1", "Metal4")
     d.box("Metal4", 0.0, 11.65, PIX_W, 11.95)
     d.label("Metal4", "prst%d_n" % n, 2.0, 11.80)
 
@@ -152,7 +154,10 @@ def pixel_half(d, n):
 
     # -- MS: follower, fd (left) to col (right), gate sn above --
     d.pcell("nmosHV", {"w": "4.2u", "l": "0.6u", "ng": "1"}, 19.5, 9.6)
-    d.box("Metal1", 16.15, 11.7, 19.73, 12.0)                 # fd
+    # fd on Metal2 over MK
+    d.via(16.23, 11.85, "Metal1", "Metal2")
+    d.via(19.65, 11.85, "Metal1", "Metal2")
+    d.box("Metal2", 16.23, 11.7, 19.65, 12.0)
     d.box("Metal1", 20.55, 10.5, LANE["col"] + 0.15, 10.8)    # col
     d.via(LANE["col"], 10.65, "Metal1", "Metal2")
     d.box("GatPoly", 19.84, 13.8, 20.44, 14.45)
@@ -161,6 +166,17 @@ def pixel_half(d, n):
     # sn on Metal3: strip end to the follower's gate and C1's stack
     d.box("Metal3", XS - 0.6, y_sn - 0.15, 20.29, y_sn + 0.15)
     d.box("Metal3", 19.99, y_sn - 0.15, 20.29, 14.33)
+
+    # -- MK: leak twin on sn, between the well and MS; gate on C1's vss plate --
+    # Both ends join over the gate under the sn line; the gate drops to the
+    # Metal5 plate. ThickGateOx bridges to MRS's (TGO.e: 0.86 um or merged).
+    d.pcell("nmosHV", {"w": "4u", "l": "0.6u", "ng": "1"}, XK, 9.6)
+    d.box("Metal1", XK + 0.07, y_sn - 0.15, XK + 1.21, y_sn + 0.15)
+    d.via(XK + 0.64, y_sn, "Metal1", "Metal3")
+    d.box("GatPoly", XK + 0.34, 8.75, XK + 0.94, 9.6)
+    d.polycon(XK + 0.64, 9.0)
+    d.via(XK + 0.64, 9.0, "Metal1", "Metal5")
+    d.box("ThickGateOx", 16.9, 9.08, 19.3, 14.22)
 
     # -- photodiode D1 with Metal1 0.05 um around its own (M1.c1) --
     d.pcell("dantenna", {"w": "5u", "l": "5u"}, 0.8, 2.0)
