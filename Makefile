@@ -13,7 +13,7 @@ BENCHES  := shutter shutter_fast shutter_leak edges pair cds stability wake pd p
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png $(BENCHES)
+.PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png crossings $(BENCHES)
 
 build: rtl layout
 
@@ -67,3 +67,7 @@ layout:
 # layout picture for the documentation (generated; committed with its script)
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/core_png.py
+
+# ---- corner crossings, outside CI: results recorded in doc/crossings.md ----
+crossings: build
+	bash sweeps/crossings.sh

@@ -1,27 +1,28 @@
 # Miyal
 
 Miyal is a column-readout macro for a gated global-shutter imager on IHP SG13G2. Each pixel is a
-two-switch gated pixel: a drain switch M1 holds the photodiode at VDD until the window opens, and a
-sampling switch M2 shares the photodiode's charge onto a storage capacitor C1 until the window closes.
-The window is set by the edges of a tapered shutter driver, so a 0.7 ns command gives a shutter
-response of about 0.75 ns. A cascoded column sink, an auto-zeroed CDS amplifier on a folded-cascode
+two-switch gated pixel: a drain switch M1 holds the photodiode at the reset line until the window
+opens, and a sampling switch M2 shares the photodiode's charge onto a storage capacitor C1 until the
+window closes. The window is set by the rising edges of two commands through a tapered shutter
+driver, so a 0.7 ns command gives a shutter response of about 0.75 ns. A cascoded column sink, an auto-zeroed CDS amplifier on a folded-cascode
 OTA and a readout and wake-up sequencer read both pixels of a frame and power the channel down
 between frames.
 
 The circuits are hand-written SPICE on the kit's sg13_hv devices at 3.0 to 3.6 V, with the sequencer
-in SystemVerilog on the 1.2 V side. This release is the first whole channel on transistors, judged on
-schematics with estimated wire loads. The layout, the real-number model and the sequencer's flow are
-not built yet (section 5).
+in SystemVerilog on the 1.2 V side. The core (the pixel pair and the driver's final stage) is drawn
+with the kit's PCells by layout/core.py and extracted, and every bench simulates the extracted core
+inside the schematic column with its estimated long lines. The real-number model, the sequencer's
+clock request and its flow are not built yet (section 5).
 
 ## 1. Block diagram
 
 ```
- drn   ->[shdrv_pre]->[shdrv_out]-> G1 --+------ ... ------+    (vdrv, damped decoupling)
- smp_n ->[shdrv_pre]->[shdrv_out]-> G2 --|------ ... ------|
-                                      [load8] x15, six idle rows, [pixel2] at the far end
- light -> pd0, pd1                                                  |
+ drn  ->[shdrv_pre]->[shdrv_out]-> G1 --+------ ... ------+    [decap: vdrv, vdd, vrst banks]
+ shut ->[shdrv_pre]->[shdrv_out]-> G2 --|------ ... ------|
+        (taper B also takes drn)     [load8] x15, six idle rows, [pixel2] at the far end
+ light -> pd0, pd1                    vrst --------------------------- M1, MR sources
  col <-------------------------------------------------------- follower sources
-  |--[colsrc]          iref ->[bias]-> vbn vbnc vbp vbpc
+  |--[colsrc, idle clamp to vrst]      iref ->[bias, path switch]-> vbn vbnc vbp vbpc
   |--[cds: Cs, Cf, switches]--[ota]--> out (1 pF next stage)
  seq (1.2 V) -> sg13g2_LevelUp x7 -> bias_en az smp prst0_n prst1_n rsel0_n rsel1_n
 ```
@@ -99,9 +100,10 @@ The channel's ports are listed below.
 | vdrv | supply | as vdd | shutter driver, on its own pin |
 | vddd | supply | 1.08 to 1.32 V | level shifters' input side |
 | vss | supply | 0 V | ground and substrate |
-| drn | in | 3.3 V | drain command: rising edge opens the window |
-| smp_n | in | 3.3 V | sample command: falls with drn, rising edge closes the window |
-| iref | in | 10 uA | reference current from the chip's generator |
+| drn | in | 3.0 V to vdrv, idle 0 to 0.3 V | rising edge opens the window; falls 1 ns or more after shut rises |
+| shut | in | as drn | rising edge closes the window; falls after drn |
+| vrst | in | vdd - 0.25 V | reset line of M1 and MR, a reference pin decoupled inside |
+| iref | in | 10 uA | reference current from the chip's generator; its path opens in power-down |
 | vref | in | 2.0 V | CDS reference, through 10 kohm, decoupled inside |
 | pd0, pd1 | in | | the live photodiodes' cathodes (light in the benches) |
 | ctl0 .. ctl6 | in | 1.2 V | bias_en, az, smp, prst0_n, prst1_n, rsel0_n, rsel1_n from seq |
@@ -130,7 +132,9 @@ neither is built yet.
 | ip/ | one SPICE subcircuit a block; column and channel are levels |
 | rtl/seq.sv | sequencer |
 | benches/ | ngspice decks, one a bench |
+| layout/ | core.py draws pixel2 and shdrv_out; core_png.py makes the layout picture |
 | meas/ | measurement scripts run after the decks, with tests in tests/ |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/design_review.rst | faults found in the plan and their fixes |
-| docs/ | design review results and design failures |
+| signoff/ | miyal.toml (the channel), core.toml (the drawn core), locked limits, the pending list |
+| sweeps/ | crossings.sh, the corner crossings run outside CI |
+| tests/ | pytest cases of the measurement code, their inputs, planted faults |
+| doc/ | design review table, review results, failures, crossings, layout picture |

@@ -116,9 +116,7 @@ the dark frame (lag at slow_hot / fast_hot):
 | 5 | attempt 4 with larger opening-only G2 devices | 28 / 11 | G1/G2 delay difference 153 ps |
 | 6 | attempt 5 with the closing path rebuilt for delay match | 93 / 63 | difference 33 / 59 ps |
 
-The driver in ip/ is still the one with a 210 ohm pull-up resistor in each first stage. The budget
-miss stands in signoff/pending. The next step keeps attempt 4's structure and gives the closing edge
-a branch of its own, so that the closing match can be recovered without loading the opening path.
+That driver was replaced when both commands became rising edges (2.10), which meets the budget.
 
 ### 2.8 Nothing measured at the 0.25 ns window
 With a 0.25 ns command window G2 dips only 70 mV and never reaches M2's threshold, so the G2
@@ -144,6 +142,55 @@ Attempt 3 fixes the droop but moves three driver budgets further out, and it cou
 step during the hold onto the storage node. It is not taken in this release: the droop stands in
 signoff/pending with its figure, and the capacitor returns together with a driver sized for the
 heavier G1 line.
+
+### 2.10 Driver for rising commands
+With drn opening and shut closing, both idle low, taper 2 needs drn for M2's opening. The attempts,
+in raw ngspice of the dark frame on the schematic, give the lag and the G1/G2 delay difference in ps
+at tt, slow_hot, slow_cold and fast_hot:
+
+| attempt | change | lag (ps) | difference (ps) |
+|---|---|---|---|
+| 0 | taper 2's stage 2 a NAND with taper 1's stage 2 | 94 / 150 / 117 / 78 | -23 / -73 / -35 / -17 |
+| 1 | re-tapered, G1's final NMOS 260 to 100 um | 128 / 191 / 152 / 112 | +150 / +185 / +164 / +143 |
+| 2 | G2's opening through a buffer x off taper 1's first stage into the NAND; stage 3 alike in both tapers | 61 / 105 / 85 / 42 | +94 / +118 / +103 / +89 |
+| 3 | stronger closing path (P22 170 um, N23 200 um, P24 680 um) | 84 / 136 / 109 / 64 | -8 / -24 / -11 / -7 |
+| 4 | both stage-2 pull-ups weakened (P12 60, P22 100 um) | -5 / 9 / 6 / -18 | -13 / -32 / -16 / -13 |
+| 5 | N12 80 um with a 60 um gate-only dummy, P12 73, P22 115 um | 31 to 80 | +10 / -0.5 / +9.5 / +10.8 |
+| 6 | P12 62, P22 98 um | 2.5 at fast_hot, 35 at slow_hot | |
+| 7 | P12 64, P22 104 um | 20 / 43 / 34 / 8 | 4 / -9 / 3 / 5 |
+
+Attempt 7 is in ip/. The vdrv bank then drooped 3.48 % at fast_hot (16 plates direct and 16
+damped), because the opening draws 25 pC (16.7 pC in shdrv_pre, 9.0 pC in shdrv_out) and the
+closing another 12.9 pC. A scan of direct and damped plates gave 2.81 % with 26 and 6; more direct
+capacitance moved the fast_hot delay difference by 4 ps, which P22 at 105 um re-centred. A single
+60 um first-stage NMOS drew 0.36 uA with the commands idle at 0.3 V and vdrv at 3.6 V (fast_hot,
+shdrv_pre alone); a stacked pair of 120 um halves it, to 0.19 uA, inside the driver's 0.3 uA share.
+
+### 2.11 M2's lag on the extracted core
+On the extracted pixel2 and shdrv_out the lag fell to 4, 20, 13 and -5 ps at tt, slow_hot, slow_cold
+and fast_hot (edges bench), below the budget at fast_hot. Only M2's opening path was changed: the
+buffer x's PMOS, from 40 um, to 24 um gave 55 ps at fast_hot and 113 ps at slow_hot with a G1/G2
+difference of -27 ps, and to 34 um gave 21, 45, 33 and 11 ps with differences within 7 ps.
+
+### 2.12 Reset line recovery
+leak_before rose from 0.01 % to 0.21 to 0.30 % with vrst fed through 100 ohm into 34 pF. M1 returns
+the early pulse's charge into vrst, which was still 2 mV low when the window opened 3 ns later.
+vrst is now a reference pin behind 1 ohm and 1 nH, like the supplies, with a damped bank: 0.006 %
+at tt.
+
+### 2.13 Armed level and MR's pedestal
+The hold bench first read a 0.10 % difference between a 1 ms and a 2 us armed wait at fast_hot
+(limit 0.1 %) and 0.054 % at tt, and MR's pedestal was 28 mV at tt and 36 mV at fast_hot behind
+the level shifter alone. Three causes were separated:
+- col crept up in subthreshold for milliseconds while idle (rows selected, sink off) and lifted each
+  armed store through its follower's gate-source capacitance: 1.2 mV in 1 ms at tt. colsrc now parks
+  col at vrst while en is low; tt then reads 0.004 %.
+- MR's channel charge: a 100 kohm and 100 fF slowing of prst_n brought the pedestal to 13.6 and
+  19.5 mV; 200 kohm with MR at 0.5 um long brought it to 2.7 and 3.8 mV.
+- the p+ edges of M2 and MR on sn draw 0.15 pA from the well at fast_hot regardless of their gate or
+  drain voltage (1.7 mV in 1 ms). With the smaller pedestal M2's own channel no longer pulled the
+  other way and fast_hot read 0.116 %. An off NMOS of 4 um with both diffusions on sn returns that
+  current to the substrate; with 3 um fast_hot read 0.048 % and tt 0.012 % (schematic).
 
 ## 3. Read-out path
 
@@ -181,3 +228,20 @@ INL was 1.6 % at tt. A deselected follower's drain sinks towards col, and its re
 next select lifts the storage node through the follower's gate-drain capacitance by up to 25 mV,
 depending on the level. Both rows now stay selected while idle, with the column sink off; INL is
 0.19 % at tt.
+
+## 4. Layout
+
+### 4.1 Via stack pads
+The single-via stacks from Metal2 to Metal4 failed the minimum-area rule (0.144 um2). Fixed with
+0.4 um landing pads.
+
+### 4.2 Metal1 spacing along the pd strap
+Metal1 at 0.22 um over a long parallel run failed between the pd strap and the G1 strap. The pd strap
+was moved down.
+
+### 4.3 Off-grid straps
+The vdrv and vss straps of shdrv_out fell off the 5 nm grid; they are snapped now.
+
+### 4.4 Gate notch
+A finger width off the grid left a notch in the gate poly; the gate bar now overlaps the fingers.
+
