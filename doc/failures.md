@@ -192,6 +192,21 @@ the level shifter alone. Three causes were separated:
   other way and fast_hot read 0.116 %. An off NMOS of 4 um with both diffusions on sn returns that
   current to the substrate; with 3 um fast_hot read 0.048 % and tt 0.012 % (schematic).
 
+### 2.14 Stretch window
+A weak P22, matched to P12 for the closing delay, ramps a2_2 over about 0.4 ns, so a window under
+0.45 ns is swallowed: at 0.25 ns G2 dips only to 3.2 V and the pixels collect 1.4 %. Two attempts on
+shdrv_pre alone, on the extracted core (edges and shutter_fast benches):
+
+| attempt | change | 0.25 ns window at tt | outcome |
+|---|---|---|---|
+| 1 | P22 300 um, behind two plain inverters that carry the delay match | not run | G1/G2 difference -35 to -40 ps at tt, slow_hot and fast_hot; lag 52 ps at slow_hot |
+| 2 | attempt 1 with the first inverter at 56 um, P22 240 um, x at 36 um | FWHM 0.423 ns, peak 46 %; 0.35 ns: peak 76 % | difference +19 ps at slow_hot and +13 ps at slow_cold: the inverters' delay grows faster at low supply than the G1 path's |
+
+Neither is kept. Even with G2 at 0 V, M2 moves 80 % of a full-scale pulse onto C1 only after 300 ps
+at tt, and M1 drains a pulse that lands 300 ps before its turn-off slowly, so the 0.3 ns stretch
+needs stronger pixel switches as well as a driver whose closing match tracks the supply. The
+shortest window with 80 % at tt stays about 0.45 ns (peak 86 %, FWHM 0.52 ns).
+
 ## 3. Read-out path
 
 ### 3.1 Bias loop
