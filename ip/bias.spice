@@ -3,6 +3,13 @@
 * ==============================================================================
 * Every bias is derived from IREF in a chain with no loop (vbnc, then vbp and
 * vbpc, then vbn), so the block has no zero-current state and needs no start-up.
+*
+* Power-down state: sinks off (vbn at vss), PMOS sources and cascodes off (vbp,
+* vbpc at vdd), NMOS cascodes on (vbnc at vdd). With the NMOS cascodes on, the
+* node under each one follows a node that is clamped (tail, mirror and output
+* in the ota, vbn here, col in colsrc), so no stack mid-node floats between two
+* off devices. The cascode reference vbnci stays at vss inside, behind MPASS,
+* so that MB2, MX and MY conduct nothing.
 
 .subckt bias vdd vss iref en vbn vbnc vbp vbpc
 
@@ -20,19 +27,19 @@ XMENN  en_n  en    vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
 * carries nothing, where dumping IREF to vss would cost 10 uA asleep.
 XMSW   iref  en_n  irs   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1      $ path switch, 20 mV at 10 uA
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB    irs   irs   vbnc  vss  sg13_hv_nmos w=2.5u  l=1u   ng=1      $ level shift, any size
+XMB    irs   irs   vbnci vss  sg13_hv_nmos w=2.5u  l=1u   ng=1      $ level shift, any size
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMB2   vbnc  vbnc  vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ unit W/L / 4
+XMB2   vbnci vbnci vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ unit W/L / 4
 + as=0.43p ad=0.43p ps=3.18u pd=3.18u
 
 * ---- vbp and vbpc references ----
-XMX    vbp   vbnc  vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ copy of MB2, feeds vbp
+XMX    vbp   vbnci vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ copy of MB2, feeds vbp
 + as=0.43p ad=0.43p ps=3.18u pd=3.18u
 XMPC3  vbp   vbpc  p3    vdd  sg13_hv_pmos w=10u   l=0.5u ng=1      $ PMOS cascode unit
 + as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
 XMP3   p3    vbp   vdd   vdd  sg13_hv_pmos w=10u   l=1u   ng=1      $ source unit, Vov 0.27 V
 + as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
-XMY    vbpc  vbnc  vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ copy of MB2, feeds vbpc
+XMY    vbpc  vbnci vss   vss  sg13_hv_nmos w=1.25u l=2u   ng=1      $ copy of MB2, feeds vbpc
 + as=0.43p ad=0.43p ps=3.18u pd=3.18u
 XMPB   vbpc  vbpc  vdd   vdd  sg13_hv_pmos w=2.5u  l=1.5u ng=1      $ unit W/L / 6, 0.35 V on the sources
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -47,9 +54,17 @@ XMNC0  vbn   vbnc  n0    vss  sg13_hv_nmos w=5u    l=0.6u ng=1      $ NMOS casco
 XMN0   n0    vbn   vss   vss  sg13_hv_nmos w=2.5u  l=1u   ng=1      $ sink unit, Vov 0.25 V
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
+* ---- cascode line, its own pass ----
+* Carries no DC current; with the line's gates it filters vbnc as well.
+XMPASS vbnc  en    vbnci vss  sg13_hv_nmos w=2u    l=0.6u ng=1      $ open in power-down
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * ---- power-down clamps ----
-* Each bias goes to its off rail while en is low.
-XMDC   vbnc  en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
+* vbn, vbp and vbpc go to their off rails while en is low, vbnc to the rail
+* that turns every NMOS cascode on.
+XMDC   vbnci en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDNC  vbnc  en    vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1      $ NMOS cascodes on
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDN   vbn   en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -57,5 +72,13 @@ XMDP   vbp   en    vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDPC  vbpc  en    vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- mid-node clamps: each node to the rail beside its off device ----
+XMDP1  p1    en    vdd   vdd  sg13_hv_pmos w=1u    l=0.5u ng=1      $ MPC1 off with vbpc at vdd
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDP3  p3    en    vdd   vdd  sg13_hv_pmos w=1u    l=0.5u ng=1      $ MPC3 off with vbpc at vdd
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDI   irs   en_n  vss   vss  sg13_hv_nmos w=1u    l=0.6u ng=1      $ MSW open, MB source at vss
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias

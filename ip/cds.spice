@@ -8,6 +8,10 @@
 .subckt cds vdd vss col vref out az smp en vbn vbnc vbp vbpc
 
 * ---- local complements ----
+XMEP   en_n  en    vdd   vdd  sg13_hv_pmos w=1u    l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEN   en_n  en    vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMAP   az_n  az    vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMAN   az_n  az    vss   vss  sg13_hv_nmos w=1u    l=0.6u ng=1
@@ -35,6 +39,15 @@ XAZP   out   az_n  inn   vdd  sg13_hv_pmos w=10u   l=0.5u ng=1      $ 0.7 kohm a
 + as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 XAZN   out   az    inn   vss  sg13_hv_nmos w=5u    l=0.6u ng=1
 + as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+
+* ---- power-down clamps ----
+* Cs and Cf would otherwise hang between open switches. Both plates of each go
+* to vss (out through the ota's own clamp). MDI is long and narrow: it sits on
+* the summing node, which sits 2 V above vss in use.
+XMDS   cs    en_n  vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDI   inn   en_n  vss   vss  sg13_hv_nmos w=0.5u  l=1u   ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- amplifier ----
 XAMP   vdd vss vref inn out vbn vbnc vbp vbpc en  ota

@@ -3,13 +3,25 @@
 * ==============================================================================
 * inn is the inverting input. The input pair is NMOS because the inputs sit at
 * VREF = 2.0 V, too close to a 3.0 V supply for a PMOS pair and its tail.
+*
+* Power-down: the bias block holds vbn and vbp off and vbnc on, so each NMOS
+* cascode joins the node under it to the node above it; tail, f1, f2, x and
+* out are clamped to vss. Every node then sits at vss and nothing conducts.
 
 .subckt ota vdd vss inp inn out vbn vbnc vbp vbpc en
 
+* ---- enable complement ----
+XMENP  en_n  en    vdd   vdd  sg13_hv_pmos w=1.0u  l=0.5u ng=1      $ local inverter only
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMENN  en_n  en    vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * ---- tail, 60 uA ----
-XMTE   t2    en    vss   vss  sg13_hv_nmos w=10u   l=0.6u ng=1      $ enable, 20 mV at 60 uA
-+ as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
-XMT    t1    vbn   t2    vss  sg13_hv_nmos w=2.5u  l=1u   ng=1 m=6  $ six sink units
+* vbn at vss stops the tail; the enable device sits on the tail node, which it
+* holds at vss, rather than in series under the sinks.
+XMTE   tail  en_n  vss   vss  sg13_hv_nmos w=1u    l=0.6u ng=1      $ tail clamp
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT    t1    vbn   vss   vss  sg13_hv_nmos w=2.5u  l=1u   ng=1 m=6  $ six sink units
 + as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMTC   tail  vbnc  t1    vss  sg13_hv_nmos w=5u    l=0.6u ng=1 m=6  $ six cascode units
 + as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
@@ -41,5 +53,16 @@ XMN9   n1    x     vss   vss  sg13_hv_nmos w=5u    l=1.5u ng=1 m=3  $ Vov 0.2 V,
 + as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 XMN10  n2    x     vss   vss  sg13_hv_nmos w=5u    l=1.5u ng=1 m=3
 + as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+
+* ---- power-down clamps, off while en is high ----
+* Small, so that the fold, mirror and output nodes see a few fF and pA more.
+XMDF1  f1    en_n  vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDF2  f2    en_n  vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDX   x     en_n  vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1      $ mirror off, n1 through MN7
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDO   out   en_n  vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1      $ n2 through MN8
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends ota
