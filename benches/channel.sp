@@ -5,9 +5,12 @@
 * starts from the operating point and not from a previous power-down; dark;
 * in-window light on pixel 0 with light 3 ns after the close on pixel 1; then
 * the same with the pixels exchanged, so that each pixel is shown to collect
-* and to reject. A first short run finds M1's and M2's turn-off at the far row
-* in frame 0; the in-window pulse then sits midway between them, at the
-* centre of the response, and the late pulse 3 ns after M2's turn-off.
+* and to reject. The in-window pulse sits at the centre of the response
+* measured at tt, midway between M1's and M2's turn-off at the far row; the
+* late pulse 3 ns after M2's turn-off. The bench prints, for the in-window
+* frame of each pixel, how far the pulse lies from that frame's own centre
+* and from G1's half rise at the far row. One ngspice session can run the
+* sequencer once only, so the times cannot come from a first run.
 
 .param vref = 2.0
 .param trst = 50n
@@ -45,9 +48,9 @@ Rshut shut_s shut 50
 
 * ---- light: mid-window and 3 ns after the close ----
 * 182 fC in 20 ps, a 0.9 V drop of a held-open pixel at tt. Both times count
-* from the frame's drn command and are set from the first run.
-.param tin = 0.5n
-.param tout = 4n
+* from the frame's drn command.
+.param tin = 0.97n
+.param tout = 4.32n
 Ipd0 pd0 0 pwl(0 0
 + {tx2+tin} 0 {tx2+tin+ted} {ipk} {tx2+tin+tpw} {ipk} {tx2+tin+tpw+ted} 0
 + {tx3+tout} 0 {tx3+tout+ted} {ipk} {tx3+tout+tpw} {ipk} {tx3+tout+tpw+ted} 0)
@@ -70,36 +73,37 @@ Vhold hold 0 0
 IVT   vt_g 0 0.8u
 XVT   vt_g vt_g vrst vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
 
-.csparam tx0 = {tx0}
-.csparam tprobe = {tx0+10n}
+.csparam tx2 = {tx2}
+.csparam tx3 = {tx3}
+.csparam tin = {tin}
 
 .save v(out) v(valid) v(busy) v(xdut.xcol.g1_16) v(xdut.xcol.g2_16) v(vt_g) v(vdd)
 
 .control
-* ---- frame 0 edges at the far row ----
-tran 20p $&tprobe 0 50p
-let t_arm = tx0 - 1n
-meas tran vlevel find v(vt_g) at=$&t_arm
-meas tran vhalf find v(vdd) at=$&t_arm
-let vhalf = vhalf/2
-meas tran t_m1off when v(xdut.xcol.g1_16)=$&vlevel rise=1
-meas tran t_m2off when v(xdut.xcol.g2_16)=$&vlevel rise=1
-meas tran t_g1half when v(xdut.xcol.g1_16)=$&vhalf rise=1
-let tin_new = (t_m1off + t_m2off)/2 - tx0
-let tout_new = t_m2off + 3n - tx0
-let in_after_g1 = (tin_new + tx0 - t_g1half)*1e9
-let response_ns = (t_m2off - t_m1off)*1e9
-let tin_ns = tin_new*1e9
-echo "pulse_in_ns = $&tin_ns"
-echo "pulse_after_g1_half_ns = $&in_after_g1"
-echo "switch_window_ns = $&response_ns"
-alterparam tin = $&tin_new
-alterparam tout = $&tout_new
-reset
-destroy all
-
 * ---- four frames ----
 tran 20p 6.9u 0 0.5n
+
+* ---- pulse placement in the two in-window frames ----
+let t_arm = tx2 - 10n
+meas tran vlevel find v(vt_g) at=$&t_arm
+meas tran vfull find v(vdd) at=$&t_arm
+let vhalf = vfull/2
+meas tran t2_m1off when v(xdut.xcol.g1_16)=$&vlevel rise=1 td=$&tx2
+meas tran t2_m2off when v(xdut.xcol.g2_16)=$&vlevel rise=1 td=$&tx2
+meas tran t2_g1half when v(xdut.xcol.g1_16)=$&vhalf rise=1 td=$&tx2
+meas tran t3_m1off when v(xdut.xcol.g1_16)=$&vlevel rise=1 td=$&tx3
+meas tran t3_m2off when v(xdut.xcol.g2_16)=$&vlevel rise=1 td=$&tx3
+let off2 = tx2 + tin - (t2_m1off + t2_m2off)/2
+let off3 = tx3 + tin - (t3_m1off + t3_m2off)/2
+let pulse_from_centre_ps = 1e12*off2
+if abs(off3) > abs(off2)
+  let pulse_from_centre_ps = 1e12*off3
+end
+let pulse_after_g1_half_ns = 1e9*(tx2 + tin - t2_g1half)
+let switch_window_ns = 1e9*(t2_m2off - t2_m1off)
+echo "pulse_from_centre_ps = $&pulse_from_centre_ps"
+echo "pulse_after_g1_half_ns = $&pulse_after_g1_half_ns"
+echo "switch_window_ns = $&switch_window_ns"
 meas tran tv1 when v(valid)=0.5 rise=3
 meas tran tv2 when v(valid)=0.5 rise=4
 meas tran tv3 when v(valid)=0.5 rise=5

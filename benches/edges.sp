@@ -8,6 +8,7 @@ Miyal shutter edges: far-row G-line edges of the dark frame
 .param   tw          = 0.7n
 .csparam sweep_first = 100p
 .csparam sweep_step  = 100p
+.param   tsettle     = 0.8n
 .param   dark_only   = 1
 
 .include benches/shutter_sweep.inc

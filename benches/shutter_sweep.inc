@@ -2,15 +2,16 @@
 * shutter_sweep.inc: shutter response sweep over both live pixels
 * ==============================================================================
 * The including deck sets the command window tw, the coarse sweep grid
-* (sweep_first, sweep_step) and dark_only: 1 stops after the dark run and its
-* edge figures; 2 adds one light run at the centre of the switch window and
-* prints how well the two pixels match there. Each run writes one line to shutter_points.txt
-* (run kind, pulse time after the opening command, both storage nodes at the
-* read time); meas/shutter.py turns them into fwhm_ns and peak_pct. Every
-* response is a difference from the dark run of the same commands, corner and
-* read time. Once pixel2 and shdrv_out are drawn, their extracted netlists run
-* here together in the full column at every corner, and the FWHM and peak rows
-* take their figures from that run.
+* (sweep_first, sweep_step), the wait from drn's fall to the read (tsettle)
+* and dark_only: 1 stops after the dark run and its edge figures; 2 adds one
+* light run at the centre of the switch window and prints how well the two
+* pixels match there. Each run writes one line to shutter_points.txt (run
+* kind, pulse time after the opening command, both storage nodes at the read
+* time); meas/shutter.py turns them into fwhm_ns and peak_pct. Every response
+* is a difference from the dark run of the same commands, corner and read
+* time. pixel2 and shdrv_out run here as extracted from their layout, inside
+* the schematic column, and the FWHM and peak rows take their figures from
+* that run.
 
 .include ip/column.spice
 .include ip/decap.spice
@@ -23,7 +24,7 @@
 .param trst   = 1n          $ reset released: sn armed at the reset line
 .param topen  = 2.5n        $ drn rises at the pins
 .param tdrain = {topen+tw+1.2n}
-.param tread  = {tdrain+0.8n}
+.param tread  = {tdrain+tsettle}
 .param hold   = 0           $ 1 keeps the pixel open to the read (held-open reference)
 
 * ---- light -------------------------------------------------------------------

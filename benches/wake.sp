@@ -28,7 +28,11 @@
 .include benches/channel_env.inc
 
 * ---- two exposures at half scale ----
-.param tin = {tr/2 + tw/2}
+* Each pulse sits at the centre of the response measured at tt, as in the
+* channel bench. On the response's rising flank the collection moves 2.2 %
+* for 10 ps, and frame 2's exposure, 0.25 us after frame 1's read-out, saw a
+* driver a few ps off frame 1's: 2.5 mV more signal at slow_cold.
+.param tin = 0.97n
 Vdrn  drn_s 0 pwl(0 {vidle}
 + {tx1} {vidle} {tx1+tr} {vcmd} {tx1+tw+1.5n} {vcmd} {tx1+tw+1.5n+tr} {vidle}
 + {tx2} {vidle} {tx2+tr} {vcmd} {tx2+tw+1.5n} {vcmd} {tx2+tw+1.5n+tr} {vidle})

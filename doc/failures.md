@@ -40,16 +40,20 @@ power-down budget.
 
 ### 1.6a Operating point without rshunt
 With rshunt removed, the whole-channel operating point failed again (gmin and source stepping, then
-the transient operating point, "timestep too small"), and the first hold runs, converged with a
-looser vntol, showed the armed storage node falling by 80 mV in 1 ms at tt and 93 mV at fast_hot,
-the same at both temperatures. The devices on the storage node leak 0.13 pA at fast_hot in a
-stand-alone operating point, so the 10 pA came from the simulator: ngspice's default gmin of 1 pS
-on every device node is a shunt of the same kind as rshunt. Test resistors of 1 Tohm on the
-powered-down read-out's nodes (stack mid-nodes of the bias block and the column sink, the OTA's
-inner nodes, Cs, Cf and out) showed that these nodes, which carry femtoamps in power-down, were the
-ones the solver could not settle against it. Fixed with gmin = 1e-15 in the simulator options: the
-operating point converges by dynamic gmin stepping, and the armed drift is the junctions' own,
-+1.35 mV in 1 ms at fast_hot (`signoff sim signoff/miyal.toml hold`, rerun raw with each option).
+the transient operating point, "timestep too small"). Test resistors of 1 Tohm on named nodes
+located the cause: in power-down the read-out's cascode mid-nodes (bias block, column sink, OTA
+tail), the OTA's fold, mirror and output nodes, and the plates of Cs and Cf reached a rail only
+through off devices and capacitors, carrying femtoamps. Fixed by design: vbnc goes to vdd in
+power-down (behind a pass device, its reference held at vss), so every NMOS cascode joins the node
+under it to a clamped node; the PMOS mid-nodes, irs, the OTA's nodes and Cs and Cf are clamped; the
+series enables under the column sink and the OTA tail are gone. The operating point now converges by
+dynamic gmin stepping at every corner.
+
+The first hold runs also showed the armed storage node falling by 80 mV in 1 ms at tt and 93 mV at
+fast_hot, the same at both temperatures, while the devices on it leak 0.13 pA at fast_hot in a
+stand-alone operating point. The 10 pA came from the simulator: ngspice's default gmin of 1 pS is a
+shunt of the same kind as rshunt. With gmin = 1e-15, below the devices' own leakage at 85 C, the
+drift is the junctions' own (+1.35 mV in 1 ms at fast_hot, before 2.13).
 
 ### 1.7 First frame after power-up
 The first whole-channel runs read the dark frame 33 mV above the later frames, and the first wake
@@ -63,6 +67,15 @@ The wake measurement compared each sample of frame 1's valid window with frame 2
 middle of its window. The output moves by 2.4 mV inside every window as the sample switch opens, the
 same in both frames, so a settled frame read as never settled. The reference is now frame 2's
 output at the same time after valid rises.
+
+### 1.9 Wake-up at slow_cold
+With rshunt gone, wake at slow_cold never settled (wake_us 1000): frame 1 read 2.0 mV above frame 2
+in both pixels, so both windows lay outside the 1 mV band. The bias, col and vref settle within
+200 ns of the enable (a bias-only deck at slow_cold), so the read-out was not the cause. The stored
+signals differed: 188.6 mV in frame 1 and 191.1 mV in frame 2, from identical light. The bench put
+each pulse 0.45 ns after the command, on the response's rising flank, where the collection moves
+2.2 % for 10 ps; frame 2 is exposed 0.25 us after frame 1's read-out, with the driver a few ps off.
+The pulses now sit at the response's centre, as in the channel bench.
 
 ## 2. Pixel, column and shutter driver
 

@@ -1,10 +1,15 @@
 # Design review results
 
 doc/design_review.rst lists the faults found in the plan and the fixes made to it. This page gives,
-for each finding, the test or run that covers it and what it gave. All figures are from schematic
-simulations with estimated wire loads; none is from an extracted layout. A run named
-`signoff sim ... BENCH --corner C` is the project's own bench through the sign-off command; "CI run"
-means the whole `make test` run on commit 81ca6ab whose figures the README's table gives.
+for each finding, the test or run that covers it and what it gave. A run named
+`signoff sim ... BENCH --corner C` is the project's own bench through the sign-off command.
+
+Sections 1 and 2 were recorded on the first channel, before the repairs of sections 3 and 4, from
+schematic simulations with estimated wire loads; "CI run" there means the `make test` run on commit
+81ca6ab. Those designs have since changed (the commands, the reset line, the driver, the
+power-down state), so their figures describe that release. Sections 3 and 4 were recorded on the
+present design with pixel2 and shdrv_out extracted from their layout (C only) inside the schematic
+column; the README's table gives the present figures of every row from one `make test` run.
 
 ## 1. First review
 
@@ -32,4 +37,32 @@ The table below gives each case of the second review with its run and the result
 |---|---|---|
 | R1 | Recorded run: a copy of the project whose sequencer selects pixel 0 in both read slots and never pixel 1, through the channel bench at tt. | The first frame pair alone (the old bench) gives a rejection of 0.0003 %, a pass with pixel 1 never read. With the exchanged frame the bench gives reject_pct 111,100 % and signal_min_mv 0, so channel_typ and channel_signal fail. The case held; the unbroken channel gives 0.127 % and 874 mV at tt. |
 | R2 | Recorded run: `signoff sim signoff/miyal.toml clock_idle --corner fast_hot`, the kit clock gate (sg13g2_lgcp_1) idle with its enable low and a 50 MHz clock, alone and behind a root buffer with 20 fF of tree wire. | Gate alone 0.72 uA; buffer, wire and gate 3.01 uA, above the 2 uA limit on its own. The case holds; the clock request is not built yet. |
-| R3 | Not run: the core is not drawn yet. | Listed in signoff/pending. |
+| R3 | signoff/miyal.toml gives pixel2 and shdrv_out their layouts, so every bench simulates the extracted core; signoff/core.toml judges DRC, LVS and extraction. | See section 3: the FWHM and peak rows are met on the extracted core at every corner. |
+
+## 3. Review of the first landed channel
+
+The table below gives each finding of the review of the first landed channel with its run and the
+result. Runs are `signoff sim signoff/miyal.toml BENCH --corner C` on the extracted core unless a
+line says otherwise.
+
+| id | test or run | result |
+|---|---|---|
+| L1 | pd bench at fast_hot: the generator's output mirror runs from vdd and is counted, and `iref_asleep_ua` prints the current in the iref pin while asleep. Planted fault tests/faults/bias_switch_enable.patch (the path switch on the wrong enable) in signoff/miyal.toml. | ipd_ua 0.276 uA (vdd 0.005, vdrv 0.199, vddd 0.067, vrst 0.006 uA); iref asleep 20 pA. The planted fault must fail pd_current; CI runs it. |
+| L2 | pd bench at fast_hot with drn and shut idle at 0.3 V and vdrv at 3.6 V. shdrv_pre alone in raw ngspice at the same corner. | 0.199 uA on vdrv with the commands at 0.3 V (0.008 uA at 0 V): a first-stage NMOS still conducts in subthreshold at 0.3 V, inside the driver's 0.3 uA share. No device conducts while the commands idle at 0 V. |
+| L3 | signoff/core.toml: DRC of the drawn shdrv_out with no decoupling inside; the decap leaf holds every bank in 75 x 75 um plates. vdrv droop printed by the shutter and edges benches. | DRC clean. vdrv droop 2.13 % at tt, 1.72 % slow_hot, 1.75 % slow_cold, 2.56 % fast_hot (budget 3 %). The decap block holds 42 plates, 236,250 um2 of MIM. |
+| L4 | hold bench (row armed_hold) at tt and fast_hot: dark store 1 ms after arming against 2 us after. The shutter bench prints the dark store against the well and pd's lowest level; the cds bench the hold droop. rshunt removed. | armed_hold 0.001 % at tt and 0.086 % at fast_hot (limit 0.1 %). MR's pedestal 4.4 mV at tt, 5.5 mV at fast_hot. Dark store below the well by 143, 196, 196 and 120 mV at tt, slow_hot, slow_cold and fast_hot; pd's lowest level 0.36, 0.22, 0.22 and 0.45 V. Hold droop 0.0015 % at fast_hot (budget 0.1 %; 1.26 % before the reset line). doc/failures.md 1.6a and 2.13 give the causes found on the way. |
+| L5 | channel bench: the in-window pulse sits at the centre measured at tt; the bench prints its distance from each in-window frame's own centre and its time after G1's far-row half rise. | tt: 4 ps from the centre, 0.376 ns after G1's half rise, switch window 0.706 ns; channel_signal 806 mV. |
+| L6 to L8 | Not built yet: they concern the sequencer. | Listed in signoff/pending with their rules. |
+
+## 4. Review of the revised plan
+
+The table below gives each case of the review of the revised plan with its run and the result.
+
+| id | test or run | result |
+|---|---|---|
+| P1 | Not built yet: it concerns the sequencer's clock request. | Listed in signoff/pending with its rule. |
+| P2 | hold bench, as L4. | 0.001 % at tt and 0.086 % at fast_hot. |
+| P3 | shutter bench prints the dark store against the well at every corner. | 120 to 196 mV below the well, the least at fast_hot. |
+| P4 | shutter and edges benches print the vdrv droop; the bank was sized from the opening charge measured at fast_hot (25 pC). | 1.72 to 2.56 % (budget 3 %). |
+| P5 | Recorded run: `signoff sim signoff/miyal.toml shutter --corner fast_hot --at vcmd=3.0`, the commands high at 3.0 V with vdrv at 3.6 V. | FWHM 0.740 ns, peak 102.9 %, M2 lag 10.8 ps, G1/G2 delay difference 6.0 ps; with 3.3 V commands 0.741 ns, 102.8 %, 11.1 ps and 6.6 ps. |
+
