@@ -34,10 +34,12 @@ Vhold hold 0 0
 
 .save i(Vvdd) i(Vvdrv) i(Vvddd) i(Vvrst) i(Viref) v(busy)
 
+.csparam tx1 = {tx1}
+
 .control
 tran 20p 4u 0 0.5n
 * the frame must have run and ended before the idle window
-meas tran tend when v(busy)=0.5 fall=1
+meas tran tend when v(busy)=0.5 fall=1 td=$&tx1
 meas tran i_vdd   avg i(Vvdd)  from=3u to=4u
 meas tran i_vdrv  avg i(Vvdrv) from=3u to=4u
 meas tran i_vddd  avg i(Vvddd) from=3u to=4u

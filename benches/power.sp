@@ -38,10 +38,12 @@ Vhold hold 0 0
 Bpow pow 0 v=-(v(vdd_s)*i(Vvdd) + v(vdrv_s)*i(Vvdrv) + v(vddd_s)*i(Vvddd) + v(vrst_s)*i(Vvrst))
 .save v(pow) v(busy)
 
+.csparam tx1 = {tx1}
+
 .control
 tran 20p 2.2u 0 0.5n
-meas tran t0 when v(busy)=0.5 rise=1
-meas tran t1 when v(busy)=0.5 fall=1
+meas tran t0 when v(busy)=0.5 rise=1 td=$&tx1
+meas tran t1 when v(busy)=0.5 fall=1 td=$&tx1
 meas tran pav avg v(pow) from=290n to=$&t1
 let p_mw = 1000 * pav
 let frame_us = 1e6 * (t1 - 290n)

@@ -123,8 +123,8 @@ meas tran sel0_rise   when v(rsel0_n_hv)=$&half_hv rise=1 td=40n
 meas tran sel0_fall   when v(rsel0_n_hv)=$&half_hv fall=1 td=40n
 meas tran sel1_rise   when v(rsel1_n_hv)=$&half_hv rise=1 td=40n
 meas tran sel1_fall   when v(rsel1_n_hv)=$&half_hv fall=1 td=40n
-meas tran busy_rise   when v(busy)=$&half_lv       rise=1
-meas tran busy_fall   when v(busy)=$&half_lv       fall=1
+meas tran busy_rise   when v(busy)=$&half_lv       rise=1 td=140n
+meas tran busy_fall   when v(busy)=$&half_lv       fall=1 td=140n
 meas tran az_lv_rise  when v(az)=$&half_lv         rise=1
 meas tran az_lv_fall  when v(az)=$&half_lv         fall=1
 meas tran idle_busy   max  v(busy)       from=1.55u to=1.7u

@@ -190,7 +190,8 @@ reworked; the rule each must meet is given in the fix column.
      - high
      - The sequencer arms both pixels at the end of every frame; no window may open while the
        sequencer is busy, arming included.
-     - not built yet; listed in signoff/pending
+     - arming at every frame end is in rtl/seq.sv (wake bench); the out-of-order case is listed in
+       signoff/pending
    * - L7
      - A start covering only the two clocks after reset release is lost; a start in the last two
        clocks of a frame starts a new one.

@@ -27,15 +27,21 @@ Xcen  en      vss cparasitic c=40f
 Xcaz  az      vss cparasitic c=30f
 Xcsmp smp     vss cparasitic c=30f
 
-* ---- storage reset, slowed ----
-* MR's channel charge then drains into vrst while MR turns off: its pedestal
-* on the store is 2.7 mV at tt and 3.8 mV at fast_hot, against 28 and 36 mV
-* behind the level shifter alone. 200 kohm and 100 fF rise in about 20 ns,
-* inside the three-clock reset phase.
+* ---- storage reset, slow release ----
+* MR's channel charge drains into vrst while MR turns off slowly: its
+* pedestal on the store is a few mV, against 28 mV at tt and 36 mV at fast_hot
+* behind the level shifter alone. 200 kohm and 100 fF set the rise (about
+* 20 ns). The falling edge must stay fast, or MR's reset in the three-clock
+* phase is incomplete and leaves a trace of the last signal in the next dark
+* level (2 mV at slow_hot); a diode-connected NMOS carries the fall.
 XRP0  prst0_l prst0_n vss rhigh    w=0.5u l=68u              $ 200 kohm at tt
 XRP1  prst1_l prst1_n vss rhigh    w=0.5u l=68u
 XCP0  prst0_n vss         cap_cmim w=8.2u l=8.2u             $ 100 fF
 XCP1  prst1_n vss         cap_cmim w=8.2u l=8.2u
+XDP0  prst0_n prst0_n prst0_l vss sg13_hv_nmos w=1u l=0.6u ng=1   $ conducts only while prst_n is above prst_l
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDP1  prst1_n prst1_n prst1_l vss sg13_hv_nmos w=1u l=0.6u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- shutter driver, on its own supply pin ----
 Xpre  vdrv vss drn shut y1 y2 shdrv_pre

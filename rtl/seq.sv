@@ -70,9 +70,11 @@ module seq (
 
   // Phase sequence
   // Reset leaves remaining at ARM_CLOCKS, not ARM_CLOCKS - 1, because the outputs
-  // follow the phase one clock after reset. A start edge seen while arming is
-  // kept in start_pending and begins the frame when arming ends; an edge
-  // during a frame is dropped.
+  // follow the phase one clock after reset. Every frame ends in ARM too, so both
+  // pixels are armed after both reads: an armed level set before the other
+  // pixel's read would carry that read's col swing into the next frame. A start
+  // edge seen while arming is kept in start_pending and begins the frame when
+  // arming ends; an edge during a frame is dropped.
   phase_t     phase,         phase_next;
   logic [7:0] remaining,     remaining_next;
   logic       pixel,         pixel_next;
@@ -156,9 +158,9 @@ module seq (
             pixel_next     = 1'b1;
             remaining_next = AZ_CLOCKS - 8'd1;
           end else begin
-            phase_next     = IDLE;
+            phase_next     = ARM;
             pixel_next     = 1'b0;
-            remaining_next = 8'd0;
+            remaining_next = ARM_CLOCKS - 8'd1;
           end
         end
 
@@ -217,7 +219,7 @@ module seq (
                      (reading_next && (pixel_next == 1'b0)));
       rsel_n[1] <= ~(!frame_next || (reading_next && (pixel_next == 1'b1)));
       valid     <= (phase_next == HOLD);
-      busy      <= frame_next;
+      busy      <= (phase_next != IDLE);
     end
 
 endmodule

@@ -80,6 +80,10 @@ printf '%s\n' "${runs[@]}" | xargs -P "$jobs" -L 1 sh -c \
 for bench in $benches; do
     for corner in ff_3v0_hot ss_3v6_cold tt_passives_wcs tt_passives_bcs; do
         echo "==== $bench $corner"
-        grep -E "^$bench $corner:" "$out/${bench}_${corner}.log" || tail -n 3 "$out/${bench}_${corner}.log"
+        run="$out/${bench}_${corner}/spec/$bench/$corner"
+        if [ -f "$run/run.log" ]; then
+            cat "$run/run.log" "$run/post.log" 2>/dev/null | grep -E '^[a-z0-9_]+ = [-0-9.e+]+$' || true
+        fi
+        grep -E "failed|ERROR|void" "$out/${bench}_${corner}.log" || true
     done
 done

@@ -73,22 +73,27 @@ make test        # builds from source, runs the measurement tests, then signoff 
 ```
 
 `make BENCH CORNER=NAME` runs one bench at one corner, for example `make cds CORNER=fast_hot`.
+`make layout` draws the core into build/layout/, and `make layout-png` redraws doc/core_layout.png.
+`make crossings` runs the shortest benches at the corner crossings outside CI (doc/crossings.md).
 `.ci/run` installs the Python packages and calls `make test`.
 
 ## 4. Tools
 
-Miyal needs ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (its libvvp), the IHP SG13G2 kit
-under PDK_ROOT (default /opt/pdk), python3 with numpy, scipy and pytest, and `signoff`, the
-project's sign-off command. `signoff run` judges every row of the specification at every corner and
+Miyal needs ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (its libvvp), KLayout with the
+kit's PCell library, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), python3 with numpy, scipy
+and pytest, and `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck,
+Magic and netgen for the drawn core. `signoff run` judges every row of the specification at every corner and
 prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed stands in signoff/pending, which `make test` prints after the run.
 
 ## 5. What is not built yet
 
 signoff/pending lists every row not met and every part not built, with its figure or reason. The
-parts not built are the drawn core (pixel2 and shdrv_out) and its extraction, the real-number model
-with its noise estimate and fit, the model's logic bench, the OpenROAD flow of the sequencer, the
-sequencer's clock gate and clock request, and the planted faults.
+parts not built are the real-number model with its noise estimate and fit, the logic bench around
+it, the OpenROAD flow of the sequencer, the sequencer's clock gate and clock request with the
+review findings L6 (its out-of-order case), L7, L8 and P1, the synthesized sequencer in the pd
+bench, and the planted faults of the model and the logic. The 0.3 ns stretch window is not reached
+(doc/failures.md 2.14).
 
 ## 6. Ports
 
@@ -123,7 +128,7 @@ neither is built yet.
 | bias_clks[7:0] | in | bias settling clocks before the first read (10) |
 | bias_en, az, smp | out | bias enable, CDS auto-zero, CDS sample switch |
 | prst_n[1:0], rsel_n[1:0] | out | storage reset and row select of each pixel |
-| valid, busy | out | output valid (one clock a pixel), frame in progress |
+| valid, busy | out | output valid (one clock a pixel); frame in progress, the arming at its end included |
 
 ## 7. Tree
 

@@ -77,6 +77,15 @@ each pulse 0.45 ns after the command, on the response's rising flank, where the 
 2.2 % for 10 ps; frame 2 is exposed 0.25 us after frame 1's read-out, with the driver a few ps off.
 The pulses now sit at the response's centre, as in the channel bench.
 
+With the pulses centred the signal grew to 0.37 V and wake still missed: 1.31 us at slow_cold and
+no settling at slow_hot, frame 1 reading 1.7 mV more signal than frame 2. The stored signals were
+equal now; the armed (dark) levels were not. Pixel 0 was armed by its own reset read, before pixel
+1's read, and its follower, deselected while pixel 1 was read, took a share of that read's col
+swing into the armed level: 2.0 mV more after a bright pixel 1 than after a dark one (frame 1 was
+armed after the dark frame 0, frame 2 after the lit frame 1). A slowed reset fall also left a 1.1 mV
+trace of the last signal; a diode-connected NMOS now carries prst_n's fall (2.13). The sequencer
+now ends every frame in ARM, so both pixels are armed after both reads, and busy covers ARM.
+
 ## 2. Pixel, column and shutter driver
 
 ### 2.1 vdd ringing on the G-line edges
