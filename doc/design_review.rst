@@ -182,8 +182,9 @@ reworked; the rule each must meet is given in the fix column.
      - The channel bench's in-window pulse sat on the response's rising flank: 67 % collected at
        slow_hot, 2.2 % per 10 ps.
      - medium
-     - The pulse sits midway between M1's and M2's measured turn-off at the far row.
-     - channel bench prints the pulse time against G1's far-row half rise
+     - The pulse sits midway between M1's and M2's turn-off at the far row, as measured at tt.
+     - channel bench prints the pulse time against G1's far-row half rise and against each
+       corner's own centre
    * - L6
      - An exposure during read-out lands in pixel 0's reset sample and leaves a ghost in the next
        dark frame.

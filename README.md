@@ -29,27 +29,34 @@ clock request and its flow are not built yet (section 5).
 
 ## 2. Results
 
-The table below is from `make test` on commit 81ca6ab, the run that CI repeats (2026-12-21). Every
-figure is from a schematic simulation with estimated wire loads, none from an extracted layout, at
-the corners tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot
-(ff, 3.6 V, 85 C). "Worst" is the worst corner of those the row names.
+The table below is from `make test` on commit 8dc9531, run once by `.ci/run` in a clean clone
+(2026-12-22, 32 minutes on 8 cores with other runs beside it). pixel2 and shdrv_out are simulated as
+extracted from their layout (capacitance only) in every bench; every other block, the column's long
+lines and the level shifters are schematics with estimated wire loads. The corners are tt (3.3 V,
+27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C).
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| shutter FWHM, 0.7 ns command | <= 1.0 ns | 0.729 | 0.779 | 0.753 | 0.720 | met |
-| shutter peak, of a held-open pixel | >= 80 % | 103.5 | 93.1 | 98.6 | 105.7 | met |
-| leak, pulse 3 ns before opening | <= 1 % | 0.010 | 0.007 | 0.010 | 0.008 | met |
-| leak, pulse 3 ns after closing | <= 1 % | 0.002 | 0.000 | 0.000 | 0.003 | met |
-| CDS INL over 0.9 V, of full scale | <= 1 % | 0.193 | 0.324 | 0.232 | 0.645 | met |
-| CDS INL, 5 mismatch samples at tt | <= 1 % | 0.177 to 0.208 | | | | met |
-| CDS amplifier phase margin | >= 60 deg | 89.3 | 91.1 | 90.4 | 88.1 | met |
+| shutter FWHM, 0.7 ns command | <= 1.0 ns | 0.756 | 0.847 | 0.798 | 0.741 | met |
+| shutter peak, of a held-open pixel | >= 80 % | 100.3 | 86.0 | 93.2 | 102.8 | met |
+| leak, pulse 3 ns before opening | <= 1 % | 0.007 | 0.004 | 0.009 | 0.001 | met |
+| leak, pulse 3 ns after closing | <= 1 % | 0.010 | 0.127 | 0.034 | 0.004 | met |
+| CDS INL over 0.9 V, of full scale | <= 1 % | 0.222 | 0.360 | 0.271 | 0.189 | met |
+| CDS INL, 5 mismatch samples at tt | <= 1 % | 0.211 to 0.228 | | | | met |
+| CDS amplifier phase margin | >= 60 deg | 88.0 | 89.9 | 88.8 | 87.1 | met |
 | wake-up to within 1 mV | <= 1 us | | 0.771 | 0.771 | | met |
-| power-down current | <= 2 uA | | | | 0.437 | met |
-| active power over a frame | <= 1.2 mW | 0.628 | | | | met |
-| whole channel, out-of-window read-out (typical row) | <= 1 % | 0.127 | | | | met |
-| whole channel, out-of-window read-out | <= 1 % | 0.127 | 0.207 | 0.125 | 0.127 | met |
-| whole channel, smaller in-window read-out | >= 500 mV | 874 | 575 | 786 | 871 | met |
-| whole channel, in-window match of the pixels | <= 10 % | 0.041 | 0.076 | 0.029 | 0.102 | met |
+| power-down current, commands idle at 0.3 V | <= 2 uA | | | | 0.276 | met |
+| active power over a frame | <= 1.2 mW | 0.671 | | | | met |
+| whole channel, out-of-window read-out (typical row) | <= 1 % | 0.209 | | | | met |
+| whole channel, out-of-window read-out | <= 1 % | 0.209 | 0.196 | 0.200 | 0.220 | met |
+| whole channel, smaller in-window read-out | >= 500 mV | 800 | 669 | 635 | 973 | met |
+| whole channel, in-window match of the pixels | <= 10 % | 0.020 | 0.057 | 0.009 | 0.042 | met |
+| armed level, 1 ms against 2 us after arming | <= 0.1 % | 0.037 | | | 0.088 | met |
+| G2 closing delay less G1 opening delay | -10 to 10 ps | 6.6 | -5.9 | 5.6 | 6.6 | met |
+| the same, 3 mismatch samples at tt | -10 to 10 ps | 3.6 to 7.0 | | | | met |
+| M2's turn-on after M1's turn-off | 0 to 50 ps | 20.9 | 44.6 | 33.1 | 11.1 | met |
+| pixel pair, in-window match | <= 2 % | 0.0 | 0.0 | 0.0 | 0.0 | met |
+| the same, 3 mismatch samples at tt | <= 2 % | 0.14 to 0.78 | | | | met |
 | stretch: FWHM, 0.25 ns command | <= 0.3 ns | none | | | | missed: M2 never opens |
 | stretch: peak, 0.25 ns command | >= 80 % | 0 | | | | missed |
 | sequencer reset test, unknown outputs | 0 | 0 | | | | met |
@@ -57,11 +64,16 @@ the corners tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, 
 | model against transistor CDS transfer | <= 1 % | | | | | not built |
 | logic bench failures, flow slack and violations | 0, >= 0 | | | | | not built |
 
-The wake-up figure is the time from start to pixel 0's valid output, because frame 1 already lies
-within 1 mV of the held reference there. Two budgets of the design are missed while every row
-above holds: M2's turn-on lag (67 ps at slow_cold, -12 ps at fast_hot, budget 0 to 50 ps) and the
-storage hold droop at fast_hot (1.26 % of full scale, budget 0.1 %). doc/failures.md gives their
-causes and the attempts made, and signoff/pending lists them.
+The pixel pair's nominal match is 0.0 because the drawn pair is a mirror image and extracts
+symmetrically; the mismatch samples carry the difference. signoff/core.toml, from the same run,
+passes the drawn core: DRC clean, LVS matched, a held-open swing of 870, 822, 827 and 933 mV (pixel
+rows, limit 600 mV) and a G-line rise of 83, 103, 91 and 79 ps into the column's lumped load (limit
+150 ps) at tt, slow_hot, slow_cold and fast_hot. Both planted faults are caught: the iref path
+switch on the wrong enable fails the power-down row, and a missing storage-node via fails LVS.
+pixel2 measures 24.0 x 30.1 um and shdrv_out 93.7 x 31.1 um. One column carries about 0.25 mm2 of
+MIM: 0.236 mm2 of supply decoupling (42 plates of 75 x 75 um), 0.013 mm2 in the 128 rows' C1 and
+CD, 0.003 mm2 in the CDS capacitors. doc/review.md gives the runs behind each design-review finding,
+doc/crossings.md the corner crossings, and doc/failures.md every failure met and its fix.
 
 ## 3. Getting started
 

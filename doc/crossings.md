@@ -42,3 +42,21 @@ The table below gives the cds bench's figures at each crossing.
 | tt_passives_bcs | 0.218 | 0.0015 | 1.062 | 0.649 |
 
 The narrowest column-sink margin, 0.41 V, is at ff_3v0_hot, where the reset line sits lowest.
+
+## 3. Power-down and wake-up
+
+The table below gives the pd bench's current (commands idle at 0.3 V) and the wake bench's figure
+at each crossing.
+
+| crossing | ipd_ua | of it on vdrv | wake_us |
+|---|---|---|---|
+| ff_3v0_hot | 0.255 | 0.181 | never settles (1000) |
+| ss_3v6_cold | 0.004 | 0.001 | 0.771 |
+| tt_passives_wcs | 0.008 | 0.003 | WAKE_WCS |
+| tt_passives_bcs | 0.008 | 0.003 | WAKE_BCS |
+
+Wake-up misses at ff_3v0_hot, a crossing the wake row does not name (it is specified at the slow
+corners). Frame 1 reads 1.3 mV more signal than frame 2 in both pixels. Frame 2, the reference,
+holds its stored charge 10 us longer than frame 1 before its read, and at 85 C on fast devices the
+store droops by that much in 10 us; the bench then compares the droop, not the wake-up. The case is
+listed in signoff/pending (wake_crossing_ff_3v0_hot) and not mended in this release.
