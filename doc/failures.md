@@ -212,7 +212,8 @@ the level shifter alone. Three causes were separated:
 - the p+ edges of M2 and MR on sn draw 0.15 pA from the well at fast_hot regardless of their gate or
   drain voltage (1.7 mV in 1 ms). With the smaller pedestal M2's own channel no longer pulled the
   other way and fast_hot read 0.116 %. An off NMOS of 4 um with both diffusions on sn returns that
-  current to the substrate; with 3 um fast_hot read 0.048 % and tt 0.012 % (schematic).
+  current to the substrate; with 3 um fast_hot read 0.048 % and tt 0.012 % (schematic). The drawn 4 um
+twin, extracted, gives 0.088 % at fast_hot and 0.037 % at tt in the whole run on 8dc9531.
 
 ### 2.14 Stretch window
 A weak P22, matched to P12 for the closing delay, ramps a2_2 over about 0.4 ns, so a window under

@@ -47,10 +47,10 @@ line says otherwise.
 
 | id | test or run | result |
 |---|---|---|
-| L1 | pd bench at fast_hot: the generator's output mirror runs from vdd and is counted, and `iref_asleep_ua` prints the current in the iref pin while asleep. Planted fault tests/faults/bias_switch_enable.patch (the path switch on the wrong enable) in signoff/miyal.toml. | ipd_ua 0.276 uA (vdd 0.005, vdrv 0.199, vddd 0.067, vrst 0.006 uA); iref asleep 20 pA. The planted fault must fail pd_current; CI runs it. |
+| L1 | pd bench at fast_hot: the generator's output mirror runs from vdd and is counted, and `iref_asleep_ua` prints the current in the iref pin while asleep. Planted fault tests/faults/bias_switch_enable.patch (the path switch on the wrong enable) in signoff/miyal.toml. | ipd_ua 0.276 uA (vdd 0.005, vdrv 0.199, vddd 0.067, vrst 0.006 uA); iref asleep 20 pA. In the whole run on 8dc9531 the planted fault fails pd_current, so the fault is caught. |
 | L2 | pd bench at fast_hot with drn and shut idle at 0.3 V and vdrv at 3.6 V. shdrv_pre alone in raw ngspice at the same corner. | 0.199 uA on vdrv with the commands at 0.3 V (0.008 uA at 0 V): a first-stage NMOS still conducts in subthreshold at 0.3 V, inside the driver's 0.3 uA share. No device conducts while the commands idle at 0 V. |
 | L3 | signoff/core.toml: DRC of the drawn shdrv_out with no decoupling inside; the decap leaf holds every bank in 75 x 75 um plates. vdrv droop printed by the shutter and edges benches. | DRC clean. vdrv droop 2.13 % at tt, 1.72 % slow_hot, 1.75 % slow_cold, 2.56 % fast_hot (budget 3 %). The decap block holds 42 plates, 236,250 um2 of MIM. |
-| L4 | hold bench (row armed_hold) at tt and fast_hot: dark store 1 ms after arming against 2 us after. The shutter bench prints the dark store against the well and pd's lowest level; the cds bench the hold droop. rshunt removed. | armed_hold 0.001 % at tt and 0.086 % at fast_hot (limit 0.1 %). MR's pedestal 4.4 mV at tt, 5.5 mV at fast_hot. Dark store below the well by 143, 196, 196 and 120 mV at tt, slow_hot, slow_cold and fast_hot; pd's lowest level 0.36, 0.22, 0.22 and 0.45 V. Hold droop 0.0015 % at fast_hot (budget 0.1 %; 1.26 % before the reset line). doc/failures.md 1.6a and 2.13 give the causes found on the way. |
+| L4 | hold bench (row armed_hold) at tt and fast_hot: dark store 1 ms after arming against 2 us after. The shutter bench prints the dark store against the well and pd's lowest level; the cds bench the hold droop. rshunt removed. | armed_hold 0.037 % at tt and 0.088 % at fast_hot (limit 0.1 %, whole run on 8dc9531). MR's pedestal 4.4 mV at tt, 5.5 mV at fast_hot. Dark store below the well by 143, 196, 196 and 120 mV at tt, slow_hot, slow_cold and fast_hot; pd's lowest level 0.36, 0.22, 0.22 and 0.45 V. Hold droop 0.0015 % at fast_hot (budget 0.1 %; 1.26 % before the reset line). doc/failures.md 1.6a and 2.13 give the causes found on the way. |
 | L5 | channel bench: the in-window pulse sits at the centre measured at tt; the bench prints its distance from each in-window frame's own centre and its time after G1's far-row half rise. The wake bench places its pulses the same way. | tt: 4 ps from the centre, 0.376 ns after G1's half rise, switch window 0.706 ns; channel_signal 806 mV. slow_hot: 140 ps before that corner's centre, 0.227 ns after G1's half rise; channel_signal 669 mV (575 mV before). The pulse time is fixed before the run because one ngspice session can run the co-simulated sequencer only once, so a first run cannot set it; at the slow corners the pulse therefore sits early by the driver's extra delay, as the bench prints. |
 | L6 to L8 | Not built yet: they concern the sequencer. | Listed in signoff/pending with their rules. |
 
@@ -61,7 +61,7 @@ The table below gives each case of the review of the revised plan with its run a
 | id | test or run | result |
 |---|---|---|
 | P1 | Not built yet: it concerns the sequencer's clock request. | Listed in signoff/pending with its rule. |
-| P2 | hold bench, as L4. | 0.001 % at tt and 0.086 % at fast_hot. |
+| P2 | hold bench, as L4. | 0.037 % at tt and 0.088 % at fast_hot (whole run on 8dc9531). |
 | P3 | shutter bench prints the dark store against the well at every corner. | 120 to 196 mV below the well, the least at fast_hot. |
 | P4 | shutter and edges benches print the vdrv droop; the bank was sized from the opening charge measured at fast_hot (25 pC). | 1.72 to 2.56 % (budget 3 %). |
 | P5 | Recorded run: `signoff sim signoff/miyal.toml shutter --corner fast_hot --at vcmd=3.0`, the commands high at 3.0 V with vdrv at 3.6 V. | FWHM 0.740 ns, peak 102.9 %, M2 lag 10.8 ps, G1/G2 delay difference 6.0 ps; with 3.3 V commands 0.741 ns, 102.8 %, 11.1 ps and 6.6 ps. |
