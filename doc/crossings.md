@@ -52,8 +52,8 @@ at each crossing.
 |---|---|---|---|
 | ff_3v0_hot | 0.255 | 0.181 | never settles (1000) |
 | ss_3v6_cold | 0.004 | 0.001 | 0.771 |
-| tt_passives_wcs | 0.008 | 0.003 | WAKE_WCS |
-| tt_passives_bcs | 0.008 | 0.003 | WAKE_BCS |
+| tt_passives_wcs | 0.008 | 0.003 | 0.771 |
+| tt_passives_bcs | 0.008 | 0.003 | 0.771 |
 
 Wake-up misses at ff_3v0_hot, a crossing the wake row does not name (it is specified at the slow
 corners). Frame 1 reads 1.3 mV more signal than frame 2 in both pixels. Frame 2, the reference,
