@@ -10,7 +10,7 @@
 * ---- vdrv: G-line edges of the shutter driver --------------------------------
 * The opening draws 25 pC from vdrv at fast_hot (G1 line, G2's final gates,
 * stage 3, crowbar); the closing another 13 pC before the first has settled.
-XCDV   vdrv  vss        cap_cmim w=75u l=75u m=26         $ 219 pF direct: droop 2.8 % at fast_hot (limit 3 %)
+XCDV   vdrv  vss        cap_cmim w=75u l=75u m=26         $ 219 pF direct: droop 2.6 % at fast_hot (budget 3 %)
 XRDV   vdrv  vdrv_d vss rsil     w=20u l=5u               $ 2.2 ohm, near sqrt(1 nH / 219 pF)
 XCDVD  vdrv_d vss       cap_cmim w=75u l=75u m=6          $ 51 pF damped: 24 + 8 droops 2.9 %, 28 + 1 2.9 %
 
@@ -25,7 +25,7 @@ XCVDD  vdd_d vss        cap_cmim w=75u l=75u m=1          $ 8.4 pF damped
 * The pin is a reference behind 1 nH like a supply. M1 returns a full-scale
 * pulse (170 fC) into vrst; the line must be back within 3 ns, before a window
 * that the pulse missed opens, so its bank is damped too.
-XCRS   vrst  vss        cap_cmim w=75u l=75u m=4          $ 34 pF direct: the closing edge moves vrst by 30 mV
+XCRS   vrst  vss        cap_cmim w=75u l=75u m=4          $ 34 pF direct
 XRRS   vrst  vrst_d vss rsil     w=8u  l=5u               $ 5.5 ohm, near sqrt(1 nH / 34 pF)
 XCRSD  vrst_d vss       cap_cmim w=75u l=75u m=4          $ 34 pF damped
 

@@ -10,7 +10,7 @@
 .subckt shdrv_out vdrv vss y1 y2 g1 g2
 
 * ---- G1 final stage ----------------------------------------------------------
-XP14  g1  y1  vdrv vdrv sg13_hv_pmos w=700u l=0.5u ng=70   $ 1.4 pF line plus coupling: 130 ps at slow_hot
+XP14  g1  y1  vdrv vdrv sg13_hv_pmos w=700u l=0.5u ng=70   $ 1.4 pF line plus coupling: 114 ps 10-90 at the far row, slow_hot
 + as=136p ad=133p ps=747u pd=727u
 XN14  g1  y1  vss  vss  sg13_hv_nmos w=100u l=0.6u ng=10   $ G1 fall untimed; small, to keep y1 light
 + as=22p ad=19p ps=124u pd=104u
