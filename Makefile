@@ -13,24 +13,44 @@ BENCHES  := shutter shutter_fast shutter_leak edges pair cds stability wake pd p
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png crossings $(BENCHES)
+.PHONY: build rtl reset-test logic test pytest signoff channel clean layout layout-png crossings $(BENCHES)
 
 build: rtl layout
 
-# ---- sequencer for d_cosim ----
-rtl: $(BUILD)/rtl/seq.vvp
+# ---- kit standard-cell models: the clock gate inside seq ----
+# Icarus compiles them only without specify blocks.
+CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_SRC := $(CELLS_V)/sg13g2_udp.v $(CELLS_V)/sg13g2_stdcell.v
+IVFLAGS  := -g2012 -gno-specify
+# Compile with the kit's cells as libraries; print every message that is not
+# about the kit's own file (its specify blocks draw 'sorry' lines), and fail
+# as the compiler does.
+define ivcompile
+	@mkdir -p $(dir $(1))
+	@$(IVERILOG) $(IVFLAGS) -Wall -o $(1) $(2) $(addprefix -l ,$(CELL_SRC)) 2> $(1).log; \
+	status=$$?; grep -v '$(CELLS_V)/' $(1).log; exit $$status
+endef
 
-$(BUILD)/rtl/seq.vvp: rtl/seq.sv
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -Wall -o $@ $<
+# ---- sequencer with its clock source, for d_cosim ----
+rtl: $(BUILD)/rtl/seq_bench.vvp
+
+$(BUILD)/rtl/seq_bench.vvp: benches/seq_bench.sv benches/clock_source.sv rtl/seq.sv
+	$(call ivcompile,$@,$^)
 
 # ---- reset test: prints unknown_outputs ----
 reset-test: $(BUILD)/tb/seq_reset.vvp
 	vvp -n $<
 
 $(BUILD)/tb/seq_reset.vvp: rtl/seq.sv tb/seq_reset_tb.sv
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -Wall -o $@ $^
+	$(call ivcompile,$@,$^)
+
+# ---- logic bench: reset test, then the self-checking bench around the model ----
+# Prints unknown_outputs and failures, the logic bench's figures.
+logic: reset-test $(BUILD)/tb/seq_tb.vvp
+	vvp -n $(BUILD)/tb/seq_tb.vvp
+
+$(BUILD)/tb/seq_tb.vvp: tb/seq_tb.sv benches/seq_bench.sv benches/clock_source.sv rtl/seq.sv model/miyal.sv
+	$(call ivcompile,$@,$^)
 
 # ---- the main job: whole channel with its sequencer ----
 channel: build

@@ -6,15 +6,17 @@
 
 .include benches/supplies.inc
 
-* ---- sequencer clock and reset, 1.2 V through 50 ohm ----
-Vclk   clk_s  0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
-Rclk   clk_s  clk 50
-Vrst   rst_s  0 pwl(0 0 {trst} 0 {trst+0.1n} {vddd})
+* ---- sequencer reset, 1.2 V through 50 ohm ----
+* The clock comes from the chip's clock source inside seq_cosim: it runs while
+* clk_req is high and restarts 40 ns after clk_req rises.
+* rst_n falls at 1 ns: d_cosim starts the RTL at the inputs' first levels,
+* with no edge, and the reset is an edge-triggered assertion in the RTL.
+Vrst   rst_s  0 pwl(0 {vddd} 1n {vddd} 1.1n 0 {trst} 0 {trst+0.1n} {vddd})
 Rrst   rst_s  rst_n 50
 
 * ---- sequencer in d_cosim ----
 .param bias_clks = 10
-Xseq vddd 0 clk rst_n start hold ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 valid busy seq_cosim
+Xseq vddd 0 clk rst_n start hold ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 valid busy clk_req seq_cosim
 + bias_clks={bias_clks}
 
 * ---- device under test and its next stage ----

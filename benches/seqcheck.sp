@@ -13,21 +13,21 @@ vvddd  vddd_src 0         {vddd}
 rvddd  vddd_src vddd_l    1
 lvddd  vddd_l   vddd      1n
 
-* Logic inputs at 1.2 V
-vclk   clk_src   0        pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
-rclk   clk_src   clk      50
-vrst   rst_src   0        pwl(0 0 50n 0 50.1n {vddd})
+* Logic inputs at 1.2 V. The clock comes from the source inside seq_cosim,
+* which runs while clk_req is high. Starts during a frame are the logic
+* bench's cases (tb/seq_tb.sv); this bench reads one frame.
+* rst_n falls at 1 ns: d_cosim starts the RTL at the inputs' first levels,
+* with no edge, and the reset is an edge-triggered assertion in the RTL.
+vrst   rst_src   0        pwl(0 {vddd} 1n {vddd} 1.1n 0 50n 0 50.1n {vddd})
 rrst   rst_src   rst_n    50
-* The second start falls inside the frame and must be ignored.
-vstart start_src 0        pwl(0 0 150n 0 150.1n {vddd} 210n {vddd} 210.1n 0
-+                         700n 0 700.1n {vddd} 760n {vddd} 760.1n 0)
+vstart start_src 0        pwl(0 0 150n 0 150.1n {vddd} 210n {vddd} 210.1n 0)
 rstart start_src start    50
 vhold  hold_src  0        0
 rhold  hold_src  hold     50
 
 * Sequencer
 xseq   vddd 0 clk rst_n start hold bias_en az smp prst0_n prst1_n rsel0_n rsel1_n
-+      valid busy seq_cosim bias_clks=10
++      valid busy clk_req seq_cosim bias_clks=10
 
 * Level shifters
 * Pin order: the kit's vdd pin is the 1.2 V side, iovdd the 3.3 V side.
@@ -59,7 +59,7 @@ xload7 vdd 0 valid_hv   gate_load
 .option method=gear reltol=1e-4
 .csparam supply_hv={vdd}
 .csparam supply_lv={vddd}
-.save v(az) v(busy) v(bias_en_hv) v(az_hv) v(smp_hv) v(prst0_n_hv) v(prst1_n_hv)
+.save v(clk) v(clk_req) v(az) v(busy) v(bias_en_hv) v(az_hv) v(smp_hv) v(prst0_n_hv) v(prst1_n_hv)
 +     v(rsel0_n_hv) v(rsel1_n_hv) v(valid_hv)
 
 .control
@@ -100,6 +100,8 @@ let az_lv_rise = -1
 let az_lv_fall = -1
 let idle_busy = -1
 let idle_enable = -1
+let idle_clk_req = -1
+let idle_clk = -1
 
 meas tran arm_fall    when v(prst0_n_hv)=$&half_hv fall=1
 meas tran arm_rise    when v(prst0_n_hv)=$&half_hv rise=1 td=40n
@@ -124,13 +126,16 @@ meas tran sel0_fall   when v(rsel0_n_hv)=$&half_hv fall=1 td=40n
 meas tran sel1_rise   when v(rsel1_n_hv)=$&half_hv rise=1 td=40n
 meas tran sel1_fall   when v(rsel1_n_hv)=$&half_hv fall=1 td=40n
 meas tran busy_rise   when v(busy)=$&half_lv       rise=1 td=140n
-meas tran busy_fall   when v(busy)=$&half_lv       fall=1 td=140n
+meas tran busy_fall   when v(busy)=$&half_lv       fall=1 td=300n
 meas tran az_lv_rise  when v(az)=$&half_lv         rise=1
 meas tran az_lv_fall  when v(az)=$&half_lv         fall=1
 meas tran idle_busy   max  v(busy)       from=1.55u to=1.7u
 meas tran idle_enable max  v(bias_en_hv) from=1.55u to=1.7u
+* The clock request falls with busy, and the clock stops at its source.
+meas tran idle_clk_req max v(clk_req)    from=1.6u to=1.7u
+meas tran idle_clk    max  v(clk)        from=1.6u to=1.7u
 
-let edges = vector(28)
+let edges = vector(30)
 let edges[0]  = arm_fall
 let edges[1]  = arm_rise
 let edges[2]  = en_rise
@@ -159,6 +164,8 @@ let edges[24] = az_lv_rise
 let edges[25] = az_lv_fall
 let edges[26] = idle_busy + 0.5
 let edges[27] = idle_enable + 0.5
+let edges[28] = idle_clk_req + 0.5
+let edges[29] = idle_clk + 0.5
 if vecmin(edges) < 0
   echo "seqcheck: a measurement found nothing"
   quit 1
@@ -215,16 +222,22 @@ let expected[10] = 12
 let expected[11] = 1
 let expected[12] = 27
 let expected[13] = 37
-let expected[14] = 64
+let expected[14] = 67
 let expected[15] = 64
 let off = abs(seen - expected) ge 0.25
 let phase_errors = mean(off)*length(off)
 
-* Idle after the frame: busy and bias_en low
+* Idle after the frame: busy, bias_en, clk_req and the clock low
 if idle_busy > half_lv
   let phase_errors = phase_errors + 1
 end
 if idle_enable > half_hv
+  let phase_errors = phase_errors + 1
+end
+if idle_clk_req > half_lv
+  let phase_errors = phase_errors + 1
+end
+if idle_clk > half_lv
   let phase_errors = phase_errors + 1
 end
 

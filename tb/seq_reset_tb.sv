@@ -8,14 +8,14 @@ module seq_reset_tb;
   localparam int PERIOD_NS    = 20;
   localparam int RESET_CLOCKS = 3;
   localparam int WATCH_CLOCKS = 200;
-  localparam int OUTPUTS      = 11;
+  localparam int OUTPUTS      = 12;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       start;
   logic       hold;
   logic [7:0] bias_clks;
-  logic       bias_en, az, smp, valid, busy;
+  logic       bias_en, az, smp, valid, busy, clk_req;
   logic [1:0] prst_n, rsel_n;
 
   seq dut (.*);
@@ -27,7 +27,7 @@ module seq_reset_tb;
 
   function automatic logic [OUTPUTS-1:0] unknown_bits();
     logic [OUTPUTS-1:0] pins;
-    pins = {bias_en, az, smp, prst_n, rsel_n, valid, busy};
+    pins = {bias_en, az, smp, prst_n, rsel_n, valid, busy, clk_req};
     for (int bit_index = 0; bit_index < OUTPUTS; bit_index++)
       unknown_bits[bit_index] = $isunknown(pins[bit_index]);
   endfunction
