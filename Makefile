@@ -13,7 +13,7 @@ BENCHES  := shutter shutter_fast shutter_leak edges pair cds stability wake pd p
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl reset-test logic test pytest signoff channel clean layout layout-png crossings $(BENCHES)
+.PHONY: build rtl reset-test logic ghost test pytest signoff channel clean layout layout-png crossings $(BENCHES)
 
 build: rtl layout
 
@@ -55,6 +55,10 @@ $(BUILD)/tb/seq_tb.vvp: tb/seq_tb.sv benches/seq_bench.sv benches/clock_source.s
 # ---- the main job: whole channel with its sequencer ----
 channel: build
 	$(SIGNOFF) sim signoff/miyal.toml channel --corner $(CORNER)
+
+# ---- recorded run of design review L6 (doc/review.md) ----
+ghost: build
+	$(SIGNOFF) sim signoff/miyal.toml ghost --corner $(CORNER) --out $(BUILD)/ghost_$(CORNER)
 
 # ---- one bench at one corner: make cds CORNER=slow_cold ----
 $(filter-out channel,$(BENCHES)): build

@@ -102,7 +102,9 @@ module seq (
   assign hold_now   = hold_sync[1];
 
   // ---- phase sequence ----
-  phase_t     phase,     phase_next;
+  // fsm_encoding "none": synthesis keeps the binary code (no one-hot recoding).
+  (* fsm_encoding = "none" *) phase_t phase;
+  phase_t     phase_next;
   logic [7:0] remaining, remaining_next;
   logic       pixel,     pixel_next;
   logic       last_clock;

@@ -86,6 +86,19 @@ armed after the dark frame 0, frame 2 after the lit frame 1). A slowed reset fal
 trace of the last signal; a diode-connected NMOS now carries prst_n's fall (2.13). The sequencer
 now ends every frame in ARM, so both pixels are armed after both reads, and busy covers ARM.
 
+### 1.10 Reset never seen with the clock stopped
+The first seqcheck run with the stoppable clock (seqcheck, tt) never armed the pixels after reset:
+clk_req sat low until the start, 151 ns in. rst_n was low from the first instant, so d_cosim gave
+Icarus no falling edge (1.4), the run flag's asynchronous set never acted, and with no clock the
+reset synchroniser never ran. In the chip a low rst_n sets the flag by its level. The benches now
+drive rst_n high for the first nanosecond and low after it, so the RTL sees the assertion as an
+edge; the arming then ends 163 ns in and clk_req stays high through it.
+
+### 1.11 One-hot phase register
+Synthesis of the reworked sequencer gave 35 flops: Yosys recoded the 3-bit phase register one-hot.
+Each flop of the kit leaks 20 to 30 nA at ff, 1.32 V and 85 C (a transient of one sg13g2_dfrbpq_1 in
+each state). `(* fsm_encoding = "none" *)` on the phase register keeps it binary: 30 flops.
+
 ## 2. Pixel, column and shutter driver
 
 ### 2.1 vdd ringing on the G-line edges
