@@ -9,11 +9,12 @@ BUILD    := build
 export PDK_ROOT ?= /opt/pdk
 
 BENCHES  := shutter shutter_fast shutter_leak edges pair cds stability wake pd power channel \
-            levelup seqcheck clock_idle hold
+            levelup seqcheck clock_idle hold model
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png crossings $(BENCHES)
+.PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png crossings model-long \
+        $(BENCHES)
 
 build: rtl layout
 
@@ -67,6 +68,12 @@ layout:
 # layout picture for the documentation (generated; committed with its script)
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/core_png.py
+
+# ---- the model's long records, outside CI: results in build/model_long.txt ----
+# The model alone, with its typical defaults, or with a model bench run's fit:
+#   make model-long PARAMS=build/sim_model_tt/spec/model/tt/model_params.txt
+model-long:
+	$(PYTHON) -m model.long --out $(BUILD)/model_long.txt $(if $(PARAMS),--params $(PARAMS))
 
 # ---- corner crossings, outside CI: results recorded in doc/crossings.md ----
 crossings: build
