@@ -50,16 +50,16 @@ module miyal_model (
 );
 
   // ---- parameters --------------------------------------------------------------
-  // Defaults: `signoff sim signoff/miyal.toml model --corner tt` on commit
-  // 2b1f0c3 (the model bench: caps.sp, transfer.sp and the fit), unless a
-  // line names another run.
-  real vrst     = 3.05;       // V, reset line, vdd - 0.25 at tt
-  real ped_mr   = 15.8e-3;    // V, MR's pedestal: storage level after a reset less vrst
-  real ped_win  = 26.0e-3;    // V, storage change over a dark window (M1's and M2's channel charge)
-  real c1       = 117.8e-15;  // F, storage node with M2 off
-  real cd       = 84.4e-15;   // F, photodiode as M2 shares it (share less storage)
-  real r1       = 1607.0;     // ohm, M1 on, at the reset level
-  real r2       = 1967.0;     // ohm, M2 on, at the reset level
+  // Defaults at tt (3.3 V, 27 C) from the model bench, `signoff sim
+  // signoff/miyal.toml model --corner tt` on commit 35f2b5f (its
+  // model_params.txt), unless a line names another source.
+  real vrst     = 3.05;       // V, reset line, vdd - 0.25
+  real ped_mr   = 16.50e-3;   // V, MR's pedestal: storage level after a reset less vrst
+  real ped_win  = 25.92e-3;   // V, storage change over a dark window (M1's and M2's channel charge)
+  real c1       = 117.81e-15; // F, storage node with M2 off (caps.sp)
+  real cd       = 84.37e-15;  // F, photodiode as M2 shares it (caps.sp, share less storage)
+  real r1       = 1607.0;     // ohm, M1 on, at the reset level (caps.sp)
+  real r2       = 1966.0;     // ohm, M2 on, at the reset level (caps.sp)
   // G-line edges at the far row, from the command's half level; edges bench
   // at tt on commit c6825bd: G1 half level 466.1 ps after drn's, M1's
   // threshold 48 ps later, M2's 20.9 ps after that; G2's half level 472.7 ps
@@ -68,24 +68,26 @@ module miyal_model (
   real t_m2_on  = 534.9e-12;  // s
   real t_m2_off = 520.7e-12;  // s
   real t_m1_on  = 514.0e-12;  // s, not measured: taken as t_m1_off
-  // short windows (doc/failures.md 2.14, shutter_fast at tt): 0.25 ns opens
-  // nothing, 0.45 ns gives a peak of 86 %
+  // short windows: the shutter_fast bench at tt (doc/failures.md 2.14) opens
+  // nothing at 0.25 ns and gives a peak of 86 % at 0.45 ns; the model opens
+  // M2 in proportion between the two and fully from 0.45 ns, so it reads
+  // higher than the transistors near 0.45 ns
   real win_min  = 0.25e-9;    // s
   real win_full = 0.45e-9;    // s
-  real droop0   = 0.0;        // V/s, held store at the reset level
-  real droop1   = 0.0;        // 1/s, change of the drift per volt of storage level
-  real kick0    = -23.0e-3;   // V, storage move at the read-out's start, at the reset level
-  real kick1    = 8.0e-3;     // V/V, its change per volt of storage level
-  real vcol_rst = 1.832;      // V, col with the reset level selected
-  real fol_gain = 0.848;      // V/V, follower gain at the reset level
-  real fol_bow  = -0.010;     // 1/V, body-effect bow
-  real col_floor = 0.4;       // V, col with the sink on and no row selected
+  real droop0   = -5.641;     // V/s, held store at the reset level
+  real droop1   = -0.7585;    // 1/s, change of the drift per volt of storage level
+  real kick0    = -23.37e-3;  // V, storage move at the read-out's start, at the reset level
+  real kick1    = 7.750e-3;   // V/V, its change per volt of storage level
+  real vcol_rst = 1.83212;    // V, col with the reset level selected
+  real fol_gain = 0.85342;    // V/V, follower gain at the reset level
+  real fol_bow  = 7.586e-3;   // 1/V, body-effect bow
+  real col_floor = 0.4;       // V, col with the sink on and no row selected (a guess: not simulated)
   real vref     = 2.0;        // V, CDS reference
-  real vos      = -0.004;     // V, CDS offset (auto-zero injection, ota)
+  real vos      = -6.94e-3;   // V, CDS offset (auto-zero injection, ota), from the dark level
   real cs       = 1.25e-12;   // F, design value (ip/cds.spice)
   real cf       = 1.00e-12;   // F, design value (ip/cds.spice)
   real temp_k   = 300.15;     // K, for kT/C
-  real noise_read = 0.25e-3;  // V rms at the storage node, read chain, a reset sample
+  real noise_read = 0.2527e-3; // V rms at the storage node, read chain, estimated from .noise
   integer noise = 0;          // 1 adds the noise terms
   integer seed  = 1;
 
@@ -99,6 +101,7 @@ module miyal_model (
   real  q_pd [2];                  // C
   real  q_sn [2];                  // C
   real  v_sn [2];                  // V, storage level without the window's q_sn
+  real  v_ktc [2];                 // V, kT/C of the storage node's last sample (noise on)
   real  q_last [2];                // C, light inputs seen so far
   real  vcol_sig = 0.0;            // V, held at az's fall
   real  vcol_rsm = 0.0;            // V, held at smp's fall
@@ -141,6 +144,7 @@ module miyal_model (
       q_pd[i]    = 0.0;
       q_sn[i]    = 0.0;
       v_sn[i]    = vrst;
+      v_ktc[i]   = 0.0;
       q_last[i]  = 0.0;
     end
     vout = 0.0;
@@ -192,9 +196,10 @@ module miyal_model (
         q_sn[i] = qeq + (q_sn[i] - qeq) * $exp(-dt * depth / tau2());
         q_pd[i] = qtot - q_sn[i];
       end else if (m1_on && m2_on) begin
-        q_pd[i] = 0.0;
-        q_sn[i] = 0.0;
-        v_sn[i] = vrst;
+        q_pd[i]  = 0.0;
+        q_sn[i]  = 0.0;
+        v_sn[i]  = vrst;
+        v_ktc[i] = 0.0;
       end
       if (!m2_on && prst_n[i])
         v_sn[i] = v_sn[i] + (droop0 + droop1 * (v_sn[i] - vsn_rst())) * dt;
@@ -208,7 +213,7 @@ module miyal_model (
   endtask
 
   function automatic real storage(input int i);
-    return v_sn[i] - q_sn[i] / c1;
+    return v_sn[i] + v_ktc[i] - q_sn[i] / c1;
   endfunction
 
   // col: the highest selected follower pulls it up against the sink; with
@@ -309,8 +314,10 @@ module miyal_model (
       for (int i = 0; i < 2; i++) begin
         if (prst_n[i]) begin
           v_sn[i] = v_sn[i] - q_sn[i] / c1;
+          // the share with pd and M2's opening leave kT/C1 in all, whatever the
+          // armed level held: the sample's noise replaces the arming's
           if (noise != 0)
-            v_sn[i] = v_sn[i] + $sqrt(K_BOLTZMANN * temp_k / c1) * gauss();
+            v_ktc[i] = $sqrt(K_BOLTZMANN * temp_k / c1) * gauss();
         end
         q_sn[i] = 0.0;                      // pd keeps q_pd until M1 drains it
       end
@@ -325,7 +332,8 @@ module miyal_model (
   task automatic storage_reset(input int i);
     advance_all();
     if (!prst_n[i]) begin
-      v_sn[i] = vrst;
+      v_sn[i]  = vrst;
+      v_ktc[i] = 0.0;
       if (m2_on) begin                      // the share with pd drains as well
         q_pd[i] = 0.0;
         q_sn[i] = 0.0;
@@ -333,7 +341,7 @@ module miyal_model (
     end else begin
       v_sn[i] = vsn_rst();
       if (noise != 0)
-        v_sn[i] = v_sn[i] + $sqrt(K_BOLTZMANN * temp_k / c1) * gauss();
+        v_ktc[i] = $sqrt(K_BOLTZMANN * temp_k / c1) * gauss();
       if (m2_on) begin
         q_pd[i] = 0.0;
         q_sn[i] = 0.0;

@@ -22,8 +22,10 @@
 *        charge on the summing node, here the voltage
 *        v(inn) - v(cs) + (Cf/Cs) (v(inn) - v(out)), which the output later
 *        carries times Cs/Cf; run with the storage at dark and at full scale
-* A kit poly resistor (rppd) on its own nodes checks that poly resistors make
-* noise in these models.
+* The fully-on switches (smp's, az's in its phase, the row select) stay in:
+* model/bench.py checks that no device's noise density is negative and that
+* the devices add up to ngspice's total. A kit poly resistor (rppd) on its own
+* nodes checks that poly resistors make noise in these models.
 
 .param vref   = 2.0
 .param st_az  = 0

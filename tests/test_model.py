@@ -260,6 +260,28 @@ def test_model_reads_a_stored_charge(tmp_path):
     assert vout[0] == pytest.approx(2.0, abs=1e-9)
 
 
+def test_model_noise_is_seeded_and_sized(tmp_path):
+    # dark frames: kT/C1 at each of the storage node's two samples and the read
+    # noise, all referred through the follower and the CDS gain to the output
+    levels = tmp_path / "levels.txt"
+    levels.write_text("0\n" * 200)
+    sources = ["rtl/seq.sv", "model/miyal.sv", "model/tb_fit.sv"]
+    args = [f"+levels={levels}"] + PLAIN + ["+temp_k=300", "+noise_read=0.3e-3"]
+
+    def spread(extra):
+        lines = icarus(tmp_path, sources, args + extra)
+        vout = np.array([float(line.split()[2]) for line in lines if line.startswith("level ")])
+        assert len(vout) == 200
+        return vout.std(), vout
+
+    expected = 1.25 * 0.85 * math.sqrt(2 * fit.ktc(1.2e-13, 300) + 0.3e-3 ** 2)
+    assert spread([])[0] == pytest.approx(0, abs=1e-12)
+    rms, first = spread(["+noise=1", "+seed=3"])
+    assert rms == pytest.approx(expected, rel=0.15)
+    _, again = spread(["+noise=1", "+seed=3"])
+    assert np.array_equal(first, again)
+
+
 def test_model_bench_fails_without_levels(tmp_path):
     vvp = str(tmp_path / "bench.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, s) for s in
