@@ -283,3 +283,33 @@ The vdrv and vss straps of shdrv_out fell off the 5 nm grid; they are snapped no
 ### 4.4 Gate notch
 A finger width off the grid left a notch in the gate poly; the gate bar now overlaps the fingers.
 
+
+## 5. Model
+
+### 5.1 No arming after the bench's reset
+The model's first fit bench held rst_n low from time 0. The sequencer's reset acts on a falling
+edge, which a signal that starts low never makes in Icarus, so the phase register stayed unknown,
+fell to IDLE through the default branch and never armed the pixels. The bench (model/tb_fit.sv)
+now starts rst_n high and pulls it low at 1 ns, as a power-up reset does.
+
+### 5.2 Storage move at the read-out's start
+The first fit took the follower's input to be the stored level. The transfer deck shows pixel 1's
+storage node moving between the quiet hold and its signal sample: +13 mV when its row is
+deselected at the bias phase, down as col leaves the clamp, and down again when its row is selected
+for its read (3.8): -23.1 mV for a dark store and -30.3 mV at full scale at tt
+(`signoff sim signoff/miyal.toml model --corner tt` on 35f2b5f). The level-dependent part, 7 mV over
+the swing, is 0.8 % of full scale. The model now moves every held store by kick0 + kick1 (vsn -
+vsn_rst) when bias_en rises, fitted from pixel 1 and applied to both pixels.
+
+### 5.3 Pedestal of a swallowed window
+At the 0.25 ns command window the model first read a 26 mV response from pulses that M2 never
+saw: the window's pedestal was added at M2's close whenever M2 had opened, and the window length,
+taken from ps-rounded times, fell just above or below win_min from one frame to the next. The
+pedestal is now M1's turn-off charge on pd, which M2 shares like light, so it follows M2's opening
+smoothly and vanishes with it.
+
+### 5.4 kT/C counted twice
+With noise on, 200 dark frames spread 0.457 mV rms at the output against 0.391 mV expected from
+2 kT/C1 and the read noise. The model added the window's kT/C1 to the armed level's own, but the
+share with pd and M2's opening leave kT/C1 in all whatever the armed level held. The sample's kT/C
+now replaces the arming's: 0.398 and 0.383 mV with two seeds.
