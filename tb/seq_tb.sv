@@ -184,15 +184,23 @@ module seq_tb;
       fail($sformatf("%s: %0d frames, expected %0d", what, frames_seen - n_before, added));
   endtask
 
-  // Exposure: the window opens on drn's rise and closes on shut's rise; a
-  // light pulse of q0/q1 coulombs lands at offset_ns from the opening.
-  task automatic expose(input real dq0, input real dq1, input real offset_ns = 0.35);
-    drn = 1'b1;
-    #(offset_ns);
-    q0 = q0 + dq0;
-    q1 = q1 + dq1;
-    #(0.7 - offset_ns);
-    shut = 1'b1;
+  // Exposure: drn's rise opens the window and shut's rise 0.7 ns later closes
+  // it; each switch acts after the model's G-line delay, about 0.5 ns. A light
+  // pulse of dq0/dq1 coulombs lands offset_ns after drn's rise, by default at
+  // the centre of the model's window, midway between M1's and M2's turn-off.
+  task automatic expose(input real dq0, input real dq1, input real offset_ns = 0.87);
+    fork
+      begin
+        drn = 1'b1;
+        #0.7;
+        shut = 1'b1;
+      end
+      begin
+        #(offset_ns);
+        q0 = q0 + dq0;
+        q1 = q1 + dq1;
+      end
+    join
     #10;
     drn = 1'b0;
     #1;
