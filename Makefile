@@ -33,7 +33,10 @@ define ivcompile
 endef
 
 # ---- sequencer with its clock source, for d_cosim ----
-rtl: $(BUILD)/rtl/seq_bench.vvp
+rtl: $(BUILD)/rtl/seq_bench.vvp $(BUILD)/rtl/clock_source.vvp
+
+$(BUILD)/rtl/clock_source.vvp: benches/clock_source.sv
+	$(call ivcompile,$@,$^)
 
 $(BUILD)/rtl/seq_bench.vvp: benches/seq_bench.sv benches/clock_source.sv rtl/seq.sv
 	$(call ivcompile,$@,$^)

@@ -3,7 +3,11 @@
 * ==============================================================================
 * Every supply pin of the macro is counted, the reset line and the IREF
 * generator's output mirror on vdd included. The commands idle at 0.3 V, the
-* highest idle level allowed, with vdrv at the corner's supply.
+* highest idle level allowed, with vdrv at the corner's supply. The sequencer
+* is the routed netlist of the stock flow (build/seq/seq.sp, kit standard
+* cells at transistor level, `make seqnet`) on vddd, so its leakage is
+* counted; its clock comes from the chip's clock source, which stops while
+* clk_req is low.
 
 .param vref = 2.0
 .param trst = 50n
@@ -14,10 +18,18 @@
 .param tx1  = 300n
 .param tsd  = 100n
 
-.include benches/seq_cosim.inc
+.include benches/clock_cosim.inc
 .include ip/column.spice
 .include ip/channel.spice
-.include benches/channel_env.inc
+.include benches/channel_dut.inc
+
+* ---- sequencer: kit standard cells, bias_clks = 10 from a register ----
+* Port order: clk rst_n start hold bias_clks[7:0] bias_en az smp prst_n[1:0]
+* rsel_n[1:0] valid busy clk_req vddd vss.
+Vb1 bc_hi 0 {vddd}
+Xseq clk rst_n start hold 0 0 0 0 bc_hi 0 bc_hi 0
++ ctl0 ctl1 ctl2 ctl4 ctl3 ctl6 ctl5 valid busy clk_req vddd 0 seq
+Xclk vddd 0 clk_req clk clock_cosim
 
 * ---- one dark frame, then idle ----
 Vdrn  drn_s 0 pwl(0 {vidle}
@@ -32,14 +44,25 @@ Vstart start_s 0 pwl(0 0 {tx1+tsd} 0 {tx1+tsd+0.1n} {vddd} {tx1+tsd+40n} {vddd} 
 Rstart start_s start 50
 Vhold hold 0 0
 
-.save i(Vvdd) i(Vvdrv) i(Vvddd) i(Vvrst) i(Viref) v(busy)
+.save i(Vvdd) i(Vvdrv) i(Vvddd) i(Vvrst) i(Viref) v(busy) v(clk_req) v(clk)
 
 .csparam tx1 = {tx1}
 
 .control
 tran 20p 4u 0 0.5n
-* the frame must have run and ended before the idle window
+* the frame must have run and ended before the idle window, and the clock
+* must be stopped through it
 meas tran tend when v(busy)=0.5 fall=1 td=$&tx1
+meas tran clk_req_idle max v(clk_req) from=3u to=4u
+meas tran clk_idle max v(clk) from=3u to=4u
+if clk_req_idle > 0.1
+  echo "pd: clk_req is high in the idle window"
+  quit 1
+end
+if clk_idle > 0.1
+  echo "pd: the clock runs in the idle window"
+  quit 1
+end
 meas tran i_vdd   avg i(Vvdd)  from=3u to=4u
 meas tran i_vdrv  avg i(Vvdrv) from=3u to=4u
 meas tran i_vddd  avg i(Vvddd) from=3u to=4u
