@@ -110,7 +110,9 @@ module seq (
   logic       last_clock;
   logic       take_start;
 
-  assign last_clock = (remaining == 8'd0);
+  // remaining counts the clocks left in the phase, this one included: a phase
+  // of N clocks loads N, so bias_clks goes in as it is, with no subtractor.
+  assign last_clock = (remaining == 8'd1);
 
   // A start is taken while idle, or at the end of an ARM phase; at any other
   // time start_flag stays set and waits for the frame's end.
@@ -126,40 +128,40 @@ module seq (
       ARM:
         if (last_clock) begin
           phase_next     = IDLE;
-          remaining_next = 8'd0;
+          remaining_next = 8'd1;
         end
 
       IDLE:
-        remaining_next = 8'd0;
+        remaining_next = 8'd1;
 
       BIAS:
         if (last_clock) begin
           phase_next     = AZ;
-          remaining_next = AZ_CLOCKS - 8'd1;
+          remaining_next = AZ_CLOCKS;
         end
 
       AZ:
         if (last_clock) begin
           phase_next     = SIG;
-          remaining_next = SIG_CLOCKS - 8'd1;
+          remaining_next = SIG_CLOCKS;
         end
 
       SIG:
         if (last_clock) begin
           phase_next     = RST;
-          remaining_next = RST_CLOCKS - 8'd1;
+          remaining_next = RST_CLOCKS;
         end
 
       RST:
         if (last_clock) begin
           phase_next     = RSTSMP;
-          remaining_next = RSTSMP_CLOCKS - 8'd1;
+          remaining_next = RSTSMP_CLOCKS;
         end
 
       RSTSMP:
         if (last_clock) begin
           phase_next     = HOLD;
-          remaining_next = HOLD_CLOCKS - 8'd1;
+          remaining_next = HOLD_CLOCKS;
         end
 
       HOLD:
@@ -167,16 +169,16 @@ module seq (
           if (pixel == 1'b0) begin
             phase_next     = AZ;
             pixel_next     = 1'b1;
-            remaining_next = AZ_CLOCKS - 8'd1;
+            remaining_next = AZ_CLOCKS;
           end else begin
             phase_next     = ARM;
-            remaining_next = ARM_CLOCKS - 8'd1;
+            remaining_next = ARM_CLOCKS;
           end
         end
 
       default: begin
         phase_next     = IDLE;
-        remaining_next = 8'd0;
+        remaining_next = 8'd1;
       end
     endcase
 
@@ -184,10 +186,10 @@ module seq (
       pixel_next = 1'b0;
       if (bias_clks == 8'd0) begin
         phase_next     = AZ;
-        remaining_next = AZ_CLOCKS - 8'd1;
+        remaining_next = AZ_CLOCKS;
       end else begin
         phase_next     = BIAS;
-        remaining_next = bias_clks - 8'd1;
+        remaining_next = bias_clks;
       end
     end
   end
@@ -225,12 +227,12 @@ module seq (
   sg13g2_lgcp_1 clock_gate (.GCLK(gclk), .CLK(clk), .GATE(run));
 
   // ---- phase register (gated clock) ----
-  // Reset leaves remaining at ARM_CLOCKS, not ARM_CLOCKS - 1, because the
+  // Reset leaves remaining at ARM_CLOCKS + 1, not ARM_CLOCKS, because the
   // outputs follow the phase one clock after reset.
   always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) begin
       phase     <= ARM;
-      remaining <= ARM_CLOCKS;
+      remaining <= ARM_CLOCKS + 8'd1;
       pixel     <= 1'b0;
     end else begin
       phase     <= phase_next;
