@@ -1,8 +1,9 @@
 # ==============================================================================
-# core_png.py: doc/core_layout.png from build/layout/{pixel2,shdrv_out}.gds
+# core_png.py: layout picture from build/layout/{pixel2,shdrv_out}.gds
 # ==============================================================================
 # Run: klayout -zz -r layout/core_png.py after make layout. Both cells side by
 # side, each scaled to the same um per pixel, with the kit's layer colours.
+# make plots adds the caption and writes doc/core_layout.png.
 
 import os
 import struct
@@ -10,7 +11,7 @@ import zlib
 import pya
 
 GDS = "build/layout"
-PNG = "doc/core_layout.png"
+PNG = os.path.join(GDS, "core_layout.png")
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 ly = pya.Layout()

@@ -1,0 +1,2 @@
+.subckt channel a
+XC a 0 cap_cmim w=1u l=1u

@@ -1,0 +1,2 @@
+.subckt load8 a b
+.ends

@@ -1,0 +1,3 @@
+* pixel2, extracted by Magic
+.subckt pixel2 a b
+.ends

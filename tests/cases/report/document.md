@@ -1,0 +1,9 @@
+# Sheet
+
+Intro.
+
+<!-- begin generated results -->
+old table
+<!-- end generated results -->
+
+Tail.
