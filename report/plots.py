@@ -268,6 +268,11 @@ def main(argv=None):
     parser.add_argument("--out", default="doc")
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), default=list(PLOTS))
     args = parser.parse_args(argv)
+    try:
+        identity_text(args.runs)
+    except RunError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
     status = 0
     for name in args.only:
         try:

@@ -1,0 +1,344 @@
+# Miyal gated column-readout macro
+
+Miyal reads one column of a gated global-shutter imager on IHP SG13G2. Each pixel collects charge
+only inside an electronic shutter window of about a nanosecond, set by the rising edges of two
+commands, and the channel reads both live pixels of a frame through an auto-zeroed CDS amplifier.
+Between frames the channel is powered down. The analog blocks are sg13_hv devices at 3.0 to 3.6 V;
+the readout and wake-up sequencer runs on the 1.2 V side.
+
+This is a first draft. Every figure in sections 4 to 7 is generated from a named run by
+`make datasheet`, and every plot by `make plots`; each says whether it comes from the model, the
+schematic or an extracted layout. Figures that no run here has produced are left out, with a note.
+
+## 1. Description
+
+A pixel holds its photodiode at the reset line vrst through a drain switch M1 until the window
+opens. A sampling switch M2 then shares the photodiode's charge onto a 100 fF storage capacitor C1
+until the window closes. drn's rising edge turns M1 off and opens the window, and shut's rising edge
+turns M2 off and closes it, so the window is set by the driver's edges and not by the command
+levels. M2 turns on just after M1 turns off, so a pulse before the opening lands on the photodiode
+alone and drains through M1.
+
+The shutter driver is a tapered inverter chain on its own supply pin vdrv, one taper for each of the
+lines G1 and G2, which run the 128 rows of the column on TopMetal2. The two live pixels sit at the
+far end of the column, behind the full line load. A source follower and a drain-side row select in
+each pixel drive the column line col into a cascoded 30 uA sink. The CDS amplifier is a
+switched-capacitor stage (Cs 1.25 pF, Cf 1.0 pF) on a folded-cascode OTA, auto-zeroed for every
+read, so out = vref + Vos - (Cs/Cf)(Vrst - Vsig). Every bias comes from the 10 uA reference iref.
+
+The block diagram below shows one channel.
+
+```
+                 vdrv
+ drn  ->[shdrv_pre]->[shdrv_out]-> G1 --+------ ... ------+     [decap: vdrv, vdd, vrst banks]
+ shut ->[shdrv_pre]->[shdrv_out]-> G2 --|------ ... ------|
+        (taper B also takes drn)     [load8] x15, six idle rows, [pixel2] rows 126, 127
+ pd0, pd1 (photodiodes) ----------------------------------------> pixel2
+ vrst ----------------------------------------------------------> M1, MR sources
+ col <--------------------------------------------------------- follower sources
+  |--[colsrc: 30 uA sink, idle clamp to vrst]
+  |--[cds: Cs, Cf, switches]--[ota]--> out
+ iref ->[bias: cascoded mirror, path switch]-> vbn vbnc vbp vbpc
+ seq (1.2 V) -> ctl0..ctl6 -> sg13g2_LevelUp x7 -> bias_en az smp prst0_n prst1_n rsel0_n rsel1_n
+```
+
+pixel2 (the pixel pair) and shdrv_out (the driver's final stage) are drawn with the kit's PCells and
+extracted (capacitance only); every bench simulates them extracted inside the schematic column.
+All other blocks, the column's long lines and the level shifters are schematics with estimated wire
+loads.
+
+## 2. Pins and levels
+
+The channel's pins are listed below. Levels are those the benches apply.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | pixels, column, bias, column sink, CDS amplifier |
+| vdrv | supply | as vdd | shutter driver, on its own pin |
+| vddd | supply | 1.08 to 1.32 V | input side of the level shifters |
+| vss | supply | 0 V | ground and substrate |
+| drn | in | high 3.0 V to vdrv, idle 0 to 0.3 V | rising edge opens the window |
+| shut | in | as drn | rising edge closes the window |
+| vrst | in | vdd - 0.25 V | reset line of M1 and MR; a reference pin, decoupled inside |
+| iref | in | 10 uA into the pin | bias reference; its path opens in power-down |
+| vref | in | 2.0 V through 10 kohm | CDS reference, decoupled inside |
+| pd0, pd1 | in | | cathodes of the two live photodiodes (light in the benches) |
+| ctl0 | in | 1.2 V logic | bias_en: bias on; low is power-down |
+| ctl1 | in | 1.2 V logic | az: CDS auto-zero |
+| ctl2 | in | 1.2 V logic | smp: CDS sample switch |
+| ctl3, ctl4 | in | 1.2 V logic | prst0_n, prst1_n: storage reset of pixel 0 and 1, active low |
+| ctl5, ctl6 | in | 1.2 V logic | rsel0_n, rsel1_n: row select of pixel 0 and 1, active low |
+| out | out | vref down to about vref - 1 V | CDS output into 1 pF, read while valid is high |
+
+The benches drive drn and shut through 50 ohm with 200 ps edges, each supply and vrst through 1 ohm
+and 1 nH, and load out with 1 pF.
+
+The sequencer's pins are listed below. It runs from a 50 MHz clock.
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | 50 MHz clock |
+| rst_n | in | reset, asserted asynchronously, released on the clock |
+| start | in | a rising edge starts a frame |
+| hold | in | keeps the bias on while idle |
+| bias_clks[7:0] | in | bias settling clocks before the first read (10 in the benches) |
+| bias_en, az, smp | out | to ctl0, ctl1, ctl2 |
+| prst_n[1:0], rsel_n[1:0] | out | to ctl3, ctl4 and ctl5, ctl6 |
+| valid | out | high for one clock a pixel while out holds that pixel's value |
+| busy | out | high from start to the end of the frame, the arming at its end included |
+| clk_req | out | clock request, so that clk can stop at its source while idle; not built yet (section 3.4) |
+
+## 3. Command timing
+
+### 3.1 Shutter window
+
+The window opens on drn's rising edge and closes on shut's rising edge; the command window is the
+time between the two. Both edges reach the lines through identical first stages, so the response
+does not depend on the command's high level. drn must fall 1 ns or more after shut rises, and shut
+must fall after drn. Both commands idle low, between 0 and 0.3 V.
+
+The benches use a 0.7 ns command window. Shorter windows are not characterised here. The 0.25 ns
+stretch window is not reached: M2 never opens (section 8).
+
+### 3.2 Windows and the sequencer
+
+No window may open while busy is high. busy covers the whole frame, including the arming of both
+pixels (ARM, 3 clocks) that ends every frame and follows every reset. An exposure during a read-out
+lands in pixel 0's reset sample and leaves a ghost in the next frame. The benches open every window
+while the sequencer is idle; the case of a window during a read-out is not run yet (section 8).
+
+The read-out should start within 1 us of the window's close. The cds bench stores each level 1 us
+before the read-out starts, and the INL figures of section 4 hold for that wait.
+
+### 3.3 Read-out sequence
+
+A rising edge on start begins a frame. The sequencer turns the bias on for bias_clks clocks, then
+reads pixel 0 and pixel 1 in turn, then arms both pixels. The phases are listed below, in clocks of
+clk, as rtl/seq.sv sets them.
+
+| phase | clocks | action |
+|---|---|---|
+| BIAS | bias_clks | bias_en high, row 0 selected; bias, col and OTA settle |
+| AZ | 10 | OTA in unity feedback; Cs samples col at the signal level |
+| SIG | 1 | signal sample held on Cs |
+| RST | 3 | prst_n low: the storage node returns to the reset line |
+| RSTSMP | 12 | col rises to the reset level; out settles |
+| HOLD | 1 | valid high; then AZ to HOLD again for pixel 1 |
+| ARM | 3 | both storage nodes reset; busy stays high |
+
+bias_en falls at the end of the frame unless hold is high, which puts the channel in power-down.
+
+### 3.4 Start edges and clock restart (not yet stated)
+
+This section will be completed when the reworked sequencer lands. The clock must stop at its
+source while the channel is idle (section 5), so the sequencer will capture start asynchronously
+and raise clk_req. Until then the following are not yet stated:
+- which start edges begin a frame at reset release and in the last clocks of a frame;
+- the shortest start pulse that is never lost while the clock is stopped;
+- the delay from clk_req to a running clock that the system must meet, and how a change of hold or a
+  reset release requests the clock;
+- the wake-up time counted from start with the clock's restart included. The wake-up figure of
+  section 5 is measured with a free-running clock.
+
+## 4. Electrical characteristics
+
+The corners of every figure are listed below. The passives (resistors, MIM, wiring) follow the
+devices: wcs at the slow corners and bcs at the fast one.
+
+| corner | process | vdd, vdrv | temperature | vddd |
+|---|---|---|---|---|
+| tt | typical | 3.3 V | 27 C | 1.2 V |
+| slow_hot | slow | 3.0 V | 85 C | 1.08 V |
+| slow_cold | slow | 3.0 V | -20 C | 1.08 V |
+| fast_hot | fast | 3.6 V | 85 C | 1.32 V |
+
+The table below gives every row of the specification at each corner where it applies, with its
+limit, the source of its figures and signoff's verdict. A blank row was not part of the runs named
+above it; the whole run of `make test` fills every row. signoff's verdict reads "on the schematic"
+for every run of signoff/miyal.toml, a configuration of schematic blocks, although pixel2 and
+shdrv_out run extracted in it; the source column names the netlists of each run.
+
+<!-- begin generated results -->
+*Generated by `make datasheet` (report/tables.py) from the runs of commit c6825bd, 2026-12-22: cds at tt, slow_hot, slow_cold, fast_hot with 5 mismatch samples; channel at tt, slow_hot, slow_cold, fast_hot; edges at tt, slow_hot, slow_cold, fast_hot with 12 mismatch samples; hold at tt, fast_hot; logic at tt; pair at tt, slow_hot, slow_cold, fast_hot with 12 mismatch samples; pd at fast_hot; power at tt; shutter at tt, slow_hot, slow_cold, fast_hot; shutter_fast at tt; shutter_leak at tt, slow_hot, slow_cold, fast_hot; stability at tt, slow_hot, slow_cold, fast_hot; wake at slow_hot, slow_cold. Hand edits here are overwritten.*
+
+Configuration signoff/miyal.toml:
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | source | status |
+|---|---|---|---|---|---|---|---|
+| FWHM of the shutter response, worse live pixel, extracted core | <= 1 ns | 0.7563 | 0.8475 | 0.7984 | 0.7409 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| peak collection against a held-open pixel | >= 80 % | 100.3 | 86.04 | 93.24 | 102.8 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| stretch: FWHM at the shortest command window | <= 0.3 ns |  |  |  |  |  | not measured (stretch) |
+| stretch: peak collection at the shortest command window | >= 80 % | 0 |  |  |  | schematic, with pixel2 and shdrv_out extracted from layout | missed on the schematic (stretch) |
+| charge from a pulse 3 ns before opening, of the peak in-window charge | <= 1 % | 0.006686 | 0.004224 | 0.009029 | 0.001002 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| charge from a pulse 3 ns after closing, of the peak in-window charge | <= 1 % | 0.01003 | 0.1267 | 0.03354 | 0.004007 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| INL of the CDS output over a 0.9 V storage swing, of full scale | <= 1 % | 0.2225 | 0.3602 | 0.2706 | 0.1891 | schematic, with pixel2 extracted from layout | met on the schematic |
+| INL of the CDS output with mismatch, fixed seeds | <= 1 % | 0.2112 to 0.2276 (5 samples) |  |  |  | schematic, with pixel2 extracted from layout | met on the schematic |
+| CDS amplifier phase margin, worse of auto-zero and amplify feedback | >= 60 deg | 88.02 | 89.91 | 88.76 | 87.1 | schematic, with pixel2 extracted from layout | met on the schematic |
+| power-down release to a CDS output within 1 mV of final | <= 1 us |  | 0.7711 | 0.7711 |  | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| supply current in power-down | <= 2 uA |  |  |  | 0.2762 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| active power averaged over a readout cycle | <= 1.2 mW | 0.6712 |  |  |  | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| whole channel: out-of-window pixel read-out, of the in-window read-out, dark subtracted | <= 1 % | 0.2086 | 0.1957 | 0.2001 | 0.2201 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| whole channel at every corner: out-of-window read-out, of in-window read-out | <= 1 % | 0.2086 | 0.1957 | 0.2001 | 0.2201 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| 0.9 V swing over total rms noise at the storage node, model, noise estimated | >= 60 dB |  |  |  |  |  | not built yet |
+| stretch: dynamic range | >= 66 dB |  |  |  |  |  | not built yet: no bench |
+| model against the transistor CDS transfer, of full scale | <= 1 % |  |  |  |  |  | not built yet |
+| self-checking bench around the model: failures | <= 0 |  |  |  |  |  | not built yet |
+| reset test in Icarus: outputs unknown after reset | <= 0 | 0 |  |  |  | the bench's own command | met |
+| setup slack at the slow corner with 5% derate | >= 0 ns |  |  |  |  |  | not built yet |
+| hold slack at the fast corner with 5% derate | >= 0 ns |  |  |  |  |  | not built yet |
+| routing and DRC violations after the stock flow | <= 0 |  |  |  |  |  | not built yet |
+| G2 closing delay less G1 opening delay, command to far-row half level | -10 to 10 ps | 6.574 | -5.891 | 5.552 | 6.587 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| G1/G2 delay difference with mismatch, fixed seeds | -10 to 10 ps | 3.575 to 7.014 (3 samples) | -9.802 to -5.407 (3 samples) | 2.606 to 6.12 (3 samples) | 3.447 to 6.902 (3 samples) | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| M2's turn-on after M1's turn-off at the far row | 0 to 50 ps | 20.88 | 44.64 | 33.07 | 11.06 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| in-window read of the two live pixels, difference of their mean | <= 2 % | 0 | 0 | 0 | 0 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| in-window match of the pixel pair with mismatch, fixed seeds | <= 2 % | 0.1446 to 0.7757 (3 samples) | 0.1177 to 1.204 (3 samples) | 0.1232 to 1.025 (3 samples) | 0.1229 to 0.5437 (3 samples) | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| whole channel: smaller in-window read-out of the two pixels, dark subtracted | >= 500 mV | 799.7 | 669.5 | 634.8 | 972.8 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| whole channel: difference of the two pixels' in-window read-outs | <= 10 % | 0.01951 | 0.05691 | 0.008822 | 0.04174 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+| dark store 1 ms after arming against 2 us after arming, of full scale | <= 0.1 % | 0.03656 |  |  | 0.08756 | schematic, with pixel2 and shdrv_out extracted from layout | met on the schematic |
+
+No figure of signoff/core.toml is in these runs, so its rows are left out.
+<!-- end generated results -->
+
+The shutter response below is the stored charge of each live pixel as a 20 ps light pulse is swept
+across the 0.7 ns command window, in percent of a pixel held open for the same pulse. The two pixels'
+curves coincide, because the drawn pair is a mirror image and extracts symmetrically; mismatch
+appears only in the pair-match rows.
+
+![Shutter response at the corners](doc/shutter_response.png)
+
+The CDS transfer below is pixel 1's output against the drop stored on its storage node, over eleven
+levels that span 0.9 V, read at pixel 1's own hold time; the lower panel is the distance from the
+endpoint line in percent of the output span.
+
+![CDS transfer and INL](doc/cds_transfer.png)
+
+## 5. Power and power-down
+
+The channel is powered down whenever bias_en is low. The bias block then opens the iref path, so the
+reference generator's output rises to its rail and carries nothing, and it pulls every bias line to
+the rail that turns its devices off. The column sink stops and col is clamped to vrst; the OTA's
+nodes and the plates of Cs and Cf are clamped to vss. Both commands idle low, so no device of the
+driver's first stages conducts with the commands at 0 V; at the highest idle level of 0.3 V one
+first-stage NMOS conducts in subthreshold.
+
+The sequencer's clock must stop at its source while the channel is idle: a clock gate and clock tree
+fed by a free-running 50 MHz clock draw more than the power-down limit on their own. The clock
+request that allows it is not built yet (section 3.4), and the sequencer runs in the benches as
+co-simulated logic that draws no supply current, so the power-down figure below counts the analog
+pins, vrst, the level shifters' vddd and the reference generator's output mirror on vdd, and not the
+sequencer.
+
+The table below gives the power, power-down and wake-up figures. Active power is averaged over one
+frame from the exposure to the end of the read-out, with every supply pin and vrst counted.
+Wake-up is the time from start, with the channel powered down, until the output stays within 1 mV of
+a frame read after 10 us of held bias.
+
+<!-- begin generated power -->
+*Generated by `make datasheet` (report/tables.py) from the runs of commit c6825bd, 2026-12-22. Hand edits here are overwritten.*
+
+| figure | unit | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| active power over one frame | mW | 0.6712 |  |  |  |
+| frame, exposure to the end of the read-out | us | 1.501 |  |  |  |
+| power-down current, every pin | uA |  |  |  | 0.2762 |
+| of it on vdd | uA |  |  |  | 0.004935 |
+| of it on vdrv | uA |  |  |  | 0.1986 |
+| of it on vddd | uA |  |  |  | 0.06704 |
+| of it on vrst | uA |  |  |  | 0.005586 |
+| current in the iref pin, powered down | uA |  |  |  | 2.02e-05 |
+| wake-up to within 1 mV | us |  | 0.7711 | 0.7711 |  |
+
+Source: schematic, with pixel2 and shdrv_out extracted from layout.
+<!-- end generated power -->
+
+The wake-up waveform below shows the output after start for the woken frame and for the reference
+frame; the lower panel is their difference, counted only while valid is high, against the 1 mV
+settle band. Because only the valid windows count, the wake-up figure can be no shorter than the
+time from start to pixel 0's valid.
+
+![Wake-up from power-down](doc/wake.png)
+
+## 6. Area
+
+One column's MIM capacitance is listed below by block. Each plate is a cap_cmim instance of the
+netlists in ip/, counted as w x l x m. A column has 128 pixel rows, so the pixel pair's C1 and CD
+plates count 64 times; the dummy rows of the simulated column carry none. The decoupling banks are in
+plates of at most 75 x 75 um, the kit's largest MIM plate.
+
+The drawn cells' sizes are the bounding boxes of their top cells over every layer, read from
+build/layout/*.gds by layout/core_size.py. pixel2 holds two rows, so a column of 128 rows needs 64 of
+them along its height. The other blocks (shdrv_pre, decap, bias, colsrc, ota, cds and the level
+shifters) are not drawn, so the total area of a column is not stated yet; the decoupling MIM, as the
+largest single part, bounds it from below if the banks are not placed over other circuits.
+
+<!-- begin generated area -->
+*Generated by `make datasheet` (report/tables.py) from the netlists in ip/ and the drawn cells in build/layout/ of commit c6825bd, as in the runs; design values, not simulated.*
+
+| MIM | plates | um2 | mm2 |
+|---|---|---|---|
+| supply decoupling of vdrv, vdd and vrst (decap) | 42 | 236,250 | 0.2362 |
+| C1 and CD of 128 pixels (pixel2 x 64) | 256 | 13,215 | 0.0132 |
+| Cs, Cf and vref decoupling (cds) | 3 | 2833 | 0.0028 |
+| prst_n filters (channel) | 2 | 134.5 | 0.0001 |
+| one column | 303 | 252,432 | 0.2524 |
+
+| drawn cell | width, um | height, um | bounding box, um2 |
+|---|---|---|---|
+| pixel2 | 24.00 | 30.06 | 721.4 |
+| shdrv_out | 93.73 | 31.10 | 2915 |
+| pixel2 x 64, a column of 128 rows | 24.00 | 1923.84 | 46,172 |
+<!-- end generated area -->
+
+The drawn core is shown below.
+
+![Drawn core: pixel2 and shdrv_out](doc/core_layout.png)
+
+## 7. Oxide stress at 3.6 V
+
+The process specification rates the sg13_hv gate oxide for 3.3 V. At fast_hot vdd and vdrv are
+3.6 V, so a device whose gate sees the full supply is stressed above its rating while the channel
+runs. Gates that see the full supply have L of 0.5 um (PMOS) or 0.6 um (NMOS) or more. The shutter
+bench prints the worst gate-source and gate-drain voltages over all its runs, for the far row's M1
+and M2 and for the driver's final stages; the table below gives them with the vdrv droop over the
+window.
+
+<!-- begin generated oxide -->
+*Generated by `make datasheet` (report/tables.py) from the runs of commit c6825bd, 2026-12-22. Hand edits here are overwritten.*
+
+| figure | unit | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| worst abs VGS, pixel switches and driver final stages | V | 3.379 | 3.076 | 3.075 | 3.681 |
+| worst abs VGD, the same devices | V | 3.39 | 3.086 | 3.09 | 3.685 |
+| vdrv droop over the window | % | 2.125 | 1.721 | 1.753 | 2.561 |
+
+Source: schematic, with pixel2 and shdrv_out extracted from layout.
+<!-- end generated oxide -->
+
+In the table the worst voltages exceed the supply itself at every corner, so the line edges
+overshoot it; at tt and at fast_hot they are above the 3.3 V rating.
+
+Not run: the stress of the bias, column sink, OTA, CDS switches, the driver's first stages and the
+level shifters, which no bench prints; any lifetime or reliability analysis at 3.6 V. No rating at
+3.6 V is stated.
+
+## 8. Not met yet
+
+signoff/pending lists every row not met and every part not built. In plain terms:
+- The real-number model of the channel is not built, so the dynamic range (60 dB at 85 C, stretch
+  66 dB) and the model's agreement with the transistor CDS transfer have no figure yet.
+- The logic bench around the model and the OpenROAD flow of the sequencer (setup and hold slack,
+  routing violations) are not built.
+- The sequencer's clock gate and asynchronous clock request are not built, nor the rules of
+  section 3.4 (start edges at reset release and in a frame's last clocks, start capture while the
+  clock is stopped, the clock request's cover of ARM, hold changes and reset release).
+- The case of a window that opens during a read-out is not run.
+- The synthesized sequencer is not in the power-down bench, so the power-down figure leaves out the
+  sequencer's own current (section 5).
+- The 0.25 ns stretch window is not reached: G2 does not fall far enough and M2 never opens. The
+  stretch gates nothing.
+- The planted faults of the model and of the logic are not built.
+- The stability bench's operating point converges only through ngspice's transient fallback, so its
+  phase margins were not checked against a converged operating point.
+- At the crossing of fast devices, 3.0 V and 85 C, which no row names, the wake-up bench never
+  settles within 1 mV, because the reference frame's store droops over its 10 us longer hold; the
+  case is not mended.
