@@ -97,6 +97,12 @@ time between the two. Both edges reach the lines through identical first stages,
 does not depend on the command's high level. drn must fall 1 ns or more after shut rises, and shut
 must fall after drn. Both commands idle low, between 0 and 0.3 V.
 
+Light that arrives after the close but before drn falls is not drained until drn falls. In the
+shutter runs of commit c6825bd (schematic, with pixel2 and shdrv_out extracted), a pulse in that
+interval left 1.3 to 1.5 % of a held-open pixel's charge in the store at every corner: the flat tail
+of the shutter response in section 4. The leak rows place their pulse 3 ns after the close, after
+drn has fallen, so they do not cover this interval; drn should fall as soon as the 1 ns rule allows.
+
 The benches use a 0.7 ns command window. Shorter windows are not characterised here. The 0.25 ns
 stretch window is not reached: M2 never opens (section 8).
 
