@@ -29,8 +29,8 @@ clock request and its flow are not built yet (section 5).
 
 ## 2. Results
 
-The table below gives every row of the specification at every corner from one whole run, which it
-names; `make datasheet` regenerates it from a run folder. pixel2 and shdrv_out are simulated as
+The table below gives every row of the specification at every corner from the runs it names, all of
+one commit; `make datasheet` regenerates it from run folders. pixel2 and shdrv_out are simulated as
 extracted from their layout (capacitance only) in every bench; every other block, the column's long
 lines and the level shifters are schematics with estimated wire loads. The corners are tt (3.3 V,
 27 C), slow_hot (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C).
