@@ -125,7 +125,8 @@ broken design.
      - medium
      - The clock must stop at its source while idle: the sequencer gets an asynchronous clock
        request set by start, and wake-up counts the clock's restart.
-     - not built yet; listed in signoff/pending
+     - seqcheck bench (clk_req and the clock low after the frame); wake bench with the clock's
+       40 ns restart; pd bench with the routed sequencer, its clock stopped
    * - R3
      - Extracted pixel and driver could each pass a row of their own while the shutter sweep only
        ever ran on schematics, so an extracted window above 1.0 ns could be signed off.
@@ -139,8 +140,8 @@ broken design.
 -------------------------------------
 
 The landed netlists, benches and CI logs were read against the specification and worked through
-with short runs. L6 to L8 concern the sequencer and are listed in signoff/pending until it is
-reworked; the rule each must meet is given in the fix column.
+with short runs. L6 to L8 concern the sequencer, which was reworked for them: start is captured
+asynchronously and the clock stops at its source while the channel is idle.
 
 .. list-table::
    :header-rows: 1
@@ -191,27 +192,29 @@ reworked; the rule each must meet is given in the fix column.
      - high
      - The sequencer arms both pixels at the end of every frame; no window may open while the
        sequencer is busy, arming included.
-     - arming at every frame end is in rtl/seq.sv (wake bench); the out-of-order case is listed in
-       signoff/pending
+     - logic bench (tb/seq_tb.sv, exposure during read-out around the model); recorded run
+       `make ghost` (benches/ghost.sp, whole channel at tt)
    * - L7
      - A start covering only the two clocks after reset release is lost; a start in the last two
        clocks of a frame starts a new one.
      - medium
-     - The accepted start windows are stated in the port table, and the logic bench checks them.
-     - not built yet; listed in signoff/pending
+     - The accepted start edges are stated in the port tables of the README and the datasheet,
+       and the logic bench checks them.
+     - logic bench: a start at every clock of a frame, a start held high, a start across reset
+       release, a start glitch
    * - L8
      - With the clock stopped at its source, a short start or one that fell and rose while stopped
        is lost, hold never reaches bias_en, and a reset release never arms the pixels.
      - high
      - start is captured asynchronously; clk_req also covers hold changes and reset release; the
        clock gate's enable comes from registered state.
-     - not built yet; listed in signoff/pending
+     - logic bench with the clock stopped while idle; seqcheck, channel and wake benches with the
+       clock source that stops while clk_req is low; pd bench with the routed sequencer
 
 4. Review of the revised plan
 -----------------------------
 
-The plan as revised for L1 to L8 was read again by hand. P1 concerns the sequencer and is listed in
-signoff/pending.
+The plan as revised for L1 to L8 was read again by hand. P1 concerns the sequencer's clock request.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +232,9 @@ signoff/pending.
      - clk_req is the start flop or a registered run flag, high while the phase is not IDLE (ARM
        included), while bias_en differs from the synchronised hold, and until the arming after
        reset ends; busy covers ARM.
-     - not built yet; listed in signoff/pending
+     - logic bench: the clock stopped and restarted while idle, at a frame's end, at reset
+       release and at a hold change; channel and wake benches with the clock stopped between
+       frames
    * - P2
      - With sn armed below VDD and pd at VDD, M2 leaks sn up to VDD within 1 ms at fast_hot: 11 %
        of full scale.
