@@ -9,13 +9,14 @@ BUILD    := build
 export PDK_ROOT ?= /opt/pdk
 
 BENCHES  := shutter shutter_fast shutter_leak edges pair cds stability wake pd power channel \
-            levelup seqcheck clock_idle hold
+            levelup seqcheck clock_idle hold seq_leak
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png crossings $(BENCHES)
+.PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png crossings \
+        flow seqnet $(BENCHES)
 
-build: rtl layout
+build: rtl layout seqnet
 
 # ---- sequencer for d_cosim ----
 rtl: $(BUILD)/rtl/seq.vvp
@@ -23,6 +24,23 @@ rtl: $(BUILD)/rtl/seq.vvp
 $(BUILD)/rtl/seq.vvp: rtl/seq.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# ---- sequencer through the stock OpenROAD flow (ORFS, ihp-sg13g2) ----
+# flow: always a fresh run into build/flow, printing slack and violations.
+# seqnet: the routed sequencer as kit standard cells for ngspice, from the
+# flow run in build/flow, which runs again only when its sources change.
+FLOW_SRC := rtl/seq.sv flow/config.mk flow/seq.sdc flow/sta.tcl flow/run.sh
+
+flow:
+	flow/run.sh $(BUILD)/flow
+
+$(BUILD)/flow/figures.txt: $(FLOW_SRC)
+	flow/run.sh $(BUILD)/flow
+
+seqnet: $(BUILD)/seq/seq.sp
+
+$(BUILD)/seq/seq.sp: $(BUILD)/flow/figures.txt flow/seqnet.py
+	$(PYTHON) flow/seqnet.py $(BUILD)/flow $@
 
 # ---- reset test: prints unknown_outputs ----
 reset-test: $(BUILD)/tb/seq_reset.vvp
