@@ -9,21 +9,37 @@ BUILD    := build
 export PDK_ROOT ?= /opt/pdk
 
 BENCHES  := shutter shutter_fast shutter_leak edges pair cds stability wake pd power channel \
-            levelup seqcheck clock_idle hold seq_leak
+            levelup seqcheck clock_idle hold model seq_leak
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl reset-test test pytest signoff channel clean layout layout-png crossings \
-        flow seqnet $(BENCHES)
+.PHONY: build rtl reset-test logic ghost test pytest signoff channel clean layout layout-png \
+        crossings model-long flow seqnet $(BENCHES)
 
 build: rtl layout seqnet
 
-# ---- sequencer for d_cosim ----
-rtl: $(BUILD)/rtl/seq.vvp
+# ---- kit standard-cell models: the clock gate inside seq ----
+# Icarus compiles them only without specify blocks.
+CELLS_V  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_SRC := $(CELLS_V)/sg13g2_udp.v $(CELLS_V)/sg13g2_stdcell.v
+IVFLAGS  := -g2012 -gno-specify
+# Compile with the kit's cells as libraries; print every message that is not
+# about the kit's own file (its specify blocks draw 'sorry' lines), and fail
+# as the compiler does.
+define ivcompile
+	@mkdir -p $(dir $(1))
+	@$(IVERILOG) $(IVFLAGS) -Wall -o $(1) $(2) $(addprefix -l ,$(CELL_SRC)) 2> $(1).log; \
+	status=$$?; grep -v '$(CELLS_V)/' $(1).log; exit $$status
+endef
 
-$(BUILD)/rtl/seq.vvp: rtl/seq.sv
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -Wall -o $@ $<
+# ---- sequencer with its clock source, for d_cosim ----
+rtl: $(BUILD)/rtl/seq_bench.vvp $(BUILD)/rtl/clock_source.vvp
+
+$(BUILD)/rtl/clock_source.vvp: benches/clock_source.sv
+	$(call ivcompile,$@,$^)
+
+$(BUILD)/rtl/seq_bench.vvp: benches/seq_bench.sv benches/clock_source.sv rtl/seq.sv
+	$(call ivcompile,$@,$^)
 
 # ---- sequencer through the stock OpenROAD flow (ORFS, ihp-sg13g2) ----
 # flow: always a fresh run into build/flow, printing slack and violations.
@@ -47,12 +63,23 @@ reset-test: $(BUILD)/tb/seq_reset.vvp
 	vvp -n $<
 
 $(BUILD)/tb/seq_reset.vvp: rtl/seq.sv tb/seq_reset_tb.sv
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -Wall -o $@ $^
+	$(call ivcompile,$@,$^)
+
+# ---- logic bench: reset test, then the self-checking bench around the model ----
+# Prints unknown_outputs and failures, the logic bench's figures.
+logic: reset-test $(BUILD)/tb/seq_tb.vvp
+	vvp -n $(BUILD)/tb/seq_tb.vvp
+
+$(BUILD)/tb/seq_tb.vvp: tb/seq_tb.sv benches/seq_bench.sv benches/clock_source.sv rtl/seq.sv model/miyal.sv
+	$(call ivcompile,$@,$^)
 
 # ---- the main job: whole channel with its sequencer ----
 channel: build
 	$(SIGNOFF) sim signoff/miyal.toml channel --corner $(CORNER)
+
+# ---- recorded run of design review L6 (doc/review.md) ----
+ghost: build
+	$(SIGNOFF) sim signoff/miyal.toml ghost --corner $(CORNER) --out $(BUILD)/ghost_$(CORNER)
 
 # ---- one bench at one corner: make cds CORNER=slow_cold ----
 $(filter-out channel,$(BENCHES)): build
@@ -85,6 +112,12 @@ layout:
 # layout picture for the documentation (generated; committed with its script)
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/core_png.py
+
+# ---- the model's long records, outside CI: results in build/model_long.txt ----
+# The model alone, with its typical defaults, or with a model bench run's fit:
+#   make model-long PARAMS=build/sim_model_tt/spec/model/tt/model_params.txt
+model-long:
+	$(PYTHON) -m model.long --out $(BUILD)/model_long.txt $(if $(PARAMS),--params $(PARAMS))
 
 # ---- corner crossings, outside CI: results recorded in doc/crossings.md ----
 crossings: build

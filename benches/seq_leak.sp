@@ -4,13 +4,15 @@
 * ==============================================================================
 * The transistor-level netlist of the flow's result (build/seq/seq.sp, from
 * `make seqnet`; signoff includes it as the cell seq). Reset, fifteen clocks,
-* in which the sequencer arms both pixels and settles in IDLE, then the clock
-* stops low at its source and the vddd current is averaged from the transient
-* 1 us later. A whole frame is not run: at 1,500 PSP devices ngspice takes
-* about a second a nanosecond while the clock runs, and a frame is 1.34 us.
-* A frame ends through ARM into IDLE with the same register contents as the
-* arming after reset (phase, count, pixel, pending start, synchronisers and
-* outputs), so the idle state is the same.
+* in which the sequencer arms both pixels, settles in IDLE and drops clk_req;
+* then the clock stops low at its source, and the vddd current is averaged
+* from the transient 1 us later. A whole frame is not run: with 1,500 PSP
+* devices ngspice takes about a second a nanosecond while the clock runs, and
+* a frame is 1.34 us. A frame ends through ARM into IDLE with the registers
+* as the arming after reset leaves them (phase, count, pixel, run flag, start
+* capture, synchronisers, outputs), so the idle state is the same.
+* 1 us after the stop the current is within 0.3 % of where it settles (1.7358
+* uA there, 1.7406 uA 4.5 us after the stop, fast_hot, on an earlier netlist).
 * Ideal inputs with 100 ps edges; 5 fF on every output (a LevelUp input and
 * its wire).
 
@@ -42,7 +44,7 @@ vb0    b0    0 0
 * ---- the sequencer ----
 * Port order of seq.sp: the RTL's, buses MSB first, then vddd vss.
 xseq   clk rst_n start hold b7 b6 b5 b4 b3 b2 b1 b0
-+      bias_en az smp prst1_n prst0_n rsel1_n rsel0_n valid busy
++      bias_en az smp prst1_n prst0_n rsel1_n rsel0_n valid busy clk_req
 +      vddd 0 seq
 cbias_en bias_en 0 5f
 caz      az      0 5f
@@ -53,8 +55,9 @@ crsel1_n rsel1_n 0 5f
 crsel0_n rsel0_n 0 5f
 cvalid   valid   0 5f
 cbusy    busy    0 5f
+cclk_req clk_req 0 5f
 
-.save i(vvddd) v(clk) v(busy) v(prst0_n) v(bias_en)
+.save i(vvddd) v(clk) v(busy) v(prst0_n) v(bias_en) v(clk_req)
 
 .control
 set num_threads=1
@@ -64,19 +67,33 @@ meas tran t_arm   when v(busy)=0.66 rise=1 td=50n
 meas tran t_idle  when v(busy)=0.66 fall=1 td=50n
 meas tran t_prst0 when v(prst0_n)=0.66 fall=1 td=50n
 meas tran t_prst1 when v(prst0_n)=0.66 rise=1 td=50n
-* from 1 us after the clock's last edge: clock, busy and bias_en must be low
+* the sequencer dropped its clock request before the clock stopped at 310 ns
+meas tran t_unreq when v(clk_req)=0.66 fall=1 td=50n
+* from 1 us after the clock's last edge: clock, busy, bias_en and clk_req low
 meas tran clk_max  max v(clk)     from=0.32u to=1.5u
 meas tran busy_max max v(busy)    from=1.3u  to=1.5u
 meas tran ben_max  max v(bias_en) from=1.3u  to=1.5u
+meas tran req_max  max v(clk_req) from=1.3u  to=1.5u
 meas tran i_leak   avg i(vvddd)   from=1.3u  to=1.5u
 let arm_ns = 1e9 * (t_idle - t_arm)
 let arm_reset_ns = 1e9 * (t_prst1 - t_prst0)
+let unreq_ns = 1e9 * t_unreq
 let seq_leak_ua = -1e6 * i_leak
+if unreq_ns > 310
+  echo "seq_leak: clk_req still high when the clock stopped"
+  quit 1
+end
+if busy_max > 0.1 | ben_max > 0.1 | req_max > 0.1
+  echo "seq_leak: busy, bias_en or clk_req is not low in the idle window"
+  quit 1
+end
 echo "arm_ns = $&arm_ns"
 echo "arm_reset_ns = $&arm_reset_ns"
 echo "idle_clk_v = $&clk_max"
 echo "idle_busy_v = $&busy_max"
 echo "idle_bias_en_v = $&ben_max"
+echo "clk_req_fall_ns = $&unreq_ns"
+echo "idle_clk_req_v = $&req_max"
 echo "seq_leak_ua = $&seq_leak_ua"
 .endc
 .end

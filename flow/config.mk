@@ -36,9 +36,12 @@ export PLACE_DENSITY    = 0.60
 
 # ---- clock tree ----------------------------------------------------------------
 # The Liberty's fanout limit of 8 binds the tree too: leaves of at most 8 sinks,
-# and the root buffered every 100 um.
+# and the root buffered every 100 um. The smallest buffer only: the stock
+# choice, 13 sg13g2_buf_4 at 21 nA each (ff, 1.32 V, 85 C, clock stopped),
+# leaked 1.74 uA in all against 1.55 uA with 15 sg13g2_buf_1, at the same slack.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_1
 
 # ---- repair ------------------------------------------------------------------
 # A small hold margin so that the fast corner keeps a positive hold slack after

@@ -28,7 +28,7 @@ inc = re.findall(r'^\.include "([^"]*seq\.sp)"', open(os.path.join(sim, "cells.s
 if len(inc) != 1:
     sys.exit("leak_cells: cells.spice does not include one seq.sp")
 tran = re.search(r"^tran .*$", deck, re.M)
-window = re.search(r"^meas tran i_leak avg i\(vvddd\)\s+(from=\S+\s+to=\S+)", deck, re.M)
+window = re.search(r"^meas tran i_leak\s+avg i\(vvddd\)\s+(from=\S+\s+to=\S+)", deck, re.M)
 if not (tran and window):
     sys.exit("leak_cells: no tran line or i_leak window in the deck")
 
@@ -54,7 +54,9 @@ os.makedirs(out, exist_ok=True)
 open(os.path.join(out, "seq_split.sp"), "w").write("\n".join(net) + "\n")
 
 # ---- the bench's deck, measuring each source --------------------------------------
-control = [".control", "set num_threads=1", tran.group(0),
+control = [".control", "set num_threads=1", "save i(vvddd)"]
+control += [f"save i(v.xseq.vs_{inst})" for inst in cells]
+control += [tran.group(0),
            f"meas tran i_total avg i(vvddd) {window.group(1)}",
            'echo "total_ua = $&i_total"']
 for inst in cells:

@@ -86,6 +86,19 @@ armed after the dark frame 0, frame 2 after the lit frame 1). A slowed reset fal
 trace of the last signal; a diode-connected NMOS now carries prst_n's fall (2.13). The sequencer
 now ends every frame in ARM, so both pixels are armed after both reads, and busy covers ARM.
 
+### 1.10 Reset never seen with the clock stopped
+The first seqcheck run with the stoppable clock (seqcheck, tt) never armed the pixels after reset:
+clk_req sat low until the start, 151 ns in. rst_n was low from the first instant, so d_cosim gave
+Icarus no falling edge (1.4), the run flag's asynchronous set never acted, and with no clock the
+reset synchroniser never ran. In the chip a low rst_n sets the flag by its level. The benches now
+drive rst_n high for the first nanosecond and low after it, so the RTL sees the assertion as an
+edge; the arming then ends 163 ns in and clk_req stays high through it.
+
+### 1.11 One-hot phase register
+Synthesis of the reworked sequencer gave 35 flops: Yosys recoded the 3-bit phase register one-hot.
+Each flop of the kit leaks 20 to 30 nA at ff, 1.32 V and 85 C (a transient of one sg13g2_dfrbpq_1 in
+each state). `(* fsm_encoding = "none" *)` on the phase register keeps it binary: 30 flops.
+
 ## 2. Pixel, column and shutter driver
 
 ### 2.1 vdd ringing on the G-line edges
@@ -283,3 +296,56 @@ The vdrv and vss straps of shdrv_out fell off the 5 nm grid; they are snapped no
 ### 4.4 Gate notch
 A finger width off the grid left a notch in the gate poly; the gate bar now overlaps the fingers.
 
+
+## 5. Model
+
+### 5.1 No arming after the bench's reset
+The model's first fit bench held rst_n low from time 0. The sequencer's reset acts on a falling
+edge, which a signal that starts low never makes in Icarus, so the phase register stayed unknown,
+fell to IDLE through the default branch and never armed the pixels. The bench (model/tb_fit.sv)
+now starts rst_n high and pulls it low at 1 ns, as a power-up reset does.
+
+### 5.2 Storage move at the read-out's start
+The first fit took the follower's input to be the stored level. The transfer deck shows pixel 1's
+storage node moving between the quiet hold and its signal sample: +13 mV when its row is
+deselected at the bias phase, down as col leaves the clamp, and down again when its row is selected
+for its read (3.8): -23.1 mV for a dark store and -30.3 mV at full scale at tt
+(`signoff sim signoff/miyal.toml model --corner tt` on 35f2b5f). The level-dependent part, 7 mV over
+the swing, is 0.8 % of full scale. The model now moves every held store by kick0 + kick1 (vsn -
+vsn_rst) when bias_en rises, fitted from pixel 1 and applied to both pixels.
+
+### 5.3 Pedestal of a swallowed window
+At the 0.25 ns command window the model first read a 26 mV response from pulses that M2 never
+saw: the window's pedestal was added at M2's close whenever M2 had opened, and the window length,
+taken from ps-rounded times, fell just above or below win_min from one frame to the next. The
+pedestal is now M1's turn-off charge on pd, which M2 shares like light, so it follows M2's opening
+smoothly and vanishes with it.
+
+### 5.4 kT/C counted twice
+With noise on, 200 dark frames spread 0.457 mV rms at the output against 0.391 mV expected from
+2 kT/C1 and the read noise. The model added the window's kT/C1 to the armed level's own, but the
+share with pd and M2's opening leave kT/C1 in all whatever the armed level held. The sample's kT/C
+now replaces the arming's: 0.398 and 0.383 mV with two seeds.
+
+## 6. Sequencer flow
+
+### 6.1 No input delay on start
+The first SDC set start's input delay against start_clk, the clock defined on that port. OpenSTA
+drops such a delay with only a warning (STA-0441), so the path from start to its first synchroniser
+stage had no launch. start's input delay is now against clk, and flow/sta.tcl runs check_setup and
+stops the run on any input or output without a delay, any unclocked register and any unconstrained
+endpoint.
+
+### 6.2 A whole frame at transistor level
+The first seq_leak deck ran a whole frame (3.6 us with the clock) on the routed netlist, and
+signoff stopped it after 30 minutes. About 1,500 PSP devices take 14 ms a Newton iteration, about
+1.4 s a nanosecond of running clock at reltol 1e-4. The deck now runs the reset and the arming
+only (15 clocks), at reltol 1e-3, in 4.6 minutes; the arming ends in IDLE with the same register
+contents as a frame does.
+
+### 6.3 Density markers in the flow's DRC
+The flow's KLayout DRC (sg13g2_minimal) gave 15 markers on the 117 x 117 um block, every one a
+global density rule or an 800 x 800 um coverage rule (Activ, GatPoly, Metal1 to TopMetal2).
+ORFS's metal fill (USE_FILL = 1) took only TopMetal1 and TopMetal2 above their floors. These
+rules hold on the assembled chip after its fill; flow/run.sh prints them in a note and counts
+every other marker in violations.
