@@ -326,3 +326,26 @@ With noise on, 200 dark frames spread 0.457 mV rms at the output against 0.391 m
 2 kT/C1 and the read noise. The model added the window's kT/C1 to the armed level's own, but the
 share with pd and M2's opening leave kT/C1 in all whatever the armed level held. The sample's kT/C
 now replaces the arming's: 0.398 and 0.383 mV with two seeds.
+
+## 6. Sequencer flow
+
+### 6.1 No input delay on start
+The first SDC set start's input delay against start_clk, the clock defined on that port. OpenSTA
+drops such a delay with only a warning (STA-0441), so the path from start to its first synchroniser
+stage had no launch. start's input delay is now against clk, and flow/sta.tcl runs check_setup and
+stops the run on any input or output without a delay, any unclocked register and any unconstrained
+endpoint.
+
+### 6.2 A whole frame at transistor level
+The first seq_leak deck ran a whole frame (3.6 us with the clock) on the routed netlist, and
+signoff stopped it after 30 minutes. About 1,500 PSP devices take 14 ms a Newton iteration, about
+1.4 s a nanosecond of running clock at reltol 1e-4. The deck now runs the reset and the arming
+only (15 clocks), at reltol 1e-3, in 4.6 minutes; the arming ends in IDLE with the same register
+contents as a frame does.
+
+### 6.3 Density markers in the flow's DRC
+The flow's KLayout DRC (sg13g2_minimal) gave 15 markers on the 117 x 117 um block, every one a
+global density rule or an 800 x 800 um coverage rule (Activ, GatPoly, Metal1 to TopMetal2).
+ORFS's metal fill (USE_FILL = 1) took only TopMetal1 and TopMetal2 above their floors. These
+rules hold on the assembled chip after its fill; flow/run.sh prints them in a note and counts
+every other marker in violations.
