@@ -31,6 +31,12 @@ Xseq clk rst_n start hold 0 0 0 0 bc_hi 0 bc_hi 0
 + ctl0 ctl1 ctl2 ctl4 ctl3 ctl6 ctl5 valid busy clk_req vddd 0 seq
 Xclk vddd 0 clk_req clk clock_cosim
 
+* ---- sequencer reset, 1.2 V through 50 ohm ----
+* Low from the start: the cells' flops take the reset by its level, so the
+* operating point finds every flop cleared.
+Vrst   rst_s  0 pwl(0 0 {trst} 0 {trst+0.1n} {vddd})
+Rrst   rst_s  rst_n 50
+
 * ---- one dark frame, then idle ----
 Vdrn  drn_s 0 pwl(0 {vidle}
 + {tx1} {vidle} {tx1+tr} {vcmd} {tx1+tw+1.5n} {vcmd} {tx1+tw+1.5n+tr} {vidle})

@@ -65,7 +65,9 @@ tran 50p 1.5u 0 1n
 * the arming ran: busy and the pixel resets rose after reset, then fell
 meas tran t_arm   when v(busy)=0.66 rise=1 td=50n
 meas tran t_idle  when v(busy)=0.66 fall=1 td=50n
-meas tran t_prst0 when v(prst0_n)=0.66 fall=1 td=50n
+* reset holds prst0_n low; it rises five clocks after the first clock edge
+* that follows the release (two synchroniser clocks and the three of ARM)
+meas tran t_prst0 when v(clk)=0.66 rise=1 td=50n
 meas tran t_prst1 when v(prst0_n)=0.66 rise=1 td=50n
 * the sequencer dropped its clock request before the clock stopped at 310 ns
 meas tran t_unreq when v(clk_req)=0.66 fall=1 td=50n

@@ -103,7 +103,10 @@ let idle_enable = -1
 let idle_clk_req = -1
 let idle_clk = -1
 
-meas tran arm_fall    when v(prst0_n_hv)=$&half_hv fall=1
+* The arming after reset: reset holds prst0_n low; it rises five clocks after
+* the first clock edge that follows the release (two synchroniser clocks and
+* the three of ARM).
+meas tran arm_fall    when v(clk)=$&half_lv rise=1 td=50n
 meas tran arm_rise    when v(prst0_n_hv)=$&half_hv rise=1 td=40n
 meas tran en_rise     when v(bias_en_hv)=$&half_hv rise=1
 meas tran en_fall     when v(bias_en_hv)=$&half_hv fall=1
@@ -208,7 +211,7 @@ let seen[12] = sel0_clocks
 let seen[13] = sel1_clocks
 let seen[14] = frame_clocks
 let seen[15] = enable_clocks
-let expected[0]  = 3
+let expected[0]  = 5
 let expected[1]  = 10
 let expected[2]  = 10
 let expected[3]  = 1

@@ -3,7 +3,8 @@
 // =============================================================================
 // One frame: BIAS (bias_clks), then for pixel 0 and pixel 1 in turn AZ 10,
 // SIG 1, RST 3, RSTSMP 12, HOLD 1, then ARM 3 (both pixels reset and left
-// armed). The arming after reset release is the same ARM phase.
+// armed). Reset holds both storage resets on; the arming after reset release
+// is the same ARM phase, after which they open.
 //
 // Clock: clk stops at its source while the channel is idle. clk_req asks for
 // it. start is captured by a flop clocked by start itself, so no edge is lost
@@ -252,7 +253,7 @@ module seq (
       bias_en <= 1'b0;
       az      <= 1'b0;
       smp     <= 1'b0;
-      prst_n  <= 2'b11;
+      prst_n  <= 2'b00;     // reset arms both pixels at once: MR on
       rsel_n  <= 2'b00;
       valid   <= 1'b0;
       busy    <= 1'b0;

@@ -341,8 +341,8 @@ module seq_tb;
     #(1000);
     rst_n = 1'b0;
     #1;
-    if (busy !== 1'b0 || prst_n !== 2'b11 || az !== 1'b0 || smp !== 1'b0)
-      fail("outputs not at their reset values during reset");
+    if (busy !== 1'b0 || prst_n !== 2'b00 || az !== 1'b0 || smp !== 1'b0)
+      fail("outputs not at their reset values (storage resets on) during reset");
     #(60);
     rst_n = 1'b1;
     wait_idle();
