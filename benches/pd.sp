@@ -1,5 +1,5 @@
 * ==============================================================================
-* pd.sp: supply current in power-down after a frame
+* pd.sp: supply current in power-down, the routed sequencer included
 * ==============================================================================
 * Every supply pin of the macro is counted, the reset line and the IREF
 * generator's output mirror on vdd included. The commands idle at 0.3 V, the
@@ -8,6 +8,12 @@
 * cells at transistor level, `make seqnet`) on vddd, so its leakage is
 * counted; its clock comes from the chip's clock source, which stops while
 * clk_req is low.
+* Sequence: reset and the arming after it, which ends through ARM into IDLE
+* with the registers as a frame's end leaves them; a dark window; then hold
+* turns the bias on for 1 us and off again, so the whole analog path goes
+* through its power-up and its power-down; then idle, clock stopped. A whole
+* read-out frame is not run here: with the sequencer's 1,500 devices a frame
+* at transistor level takes over 30 minutes (doc/failures.md 6.2).
 
 .param vref = 2.0
 .param trst = 50n
@@ -16,7 +22,8 @@
 .param vcmd = 3.3
 .param vidle = 0.3
 .param tx1  = 300n
-.param tsd  = 100n
+.param thold_on  = 500n
+.param thold_off = 1.5u
 
 .include benches/clock_cosim.inc
 .include ip/column.spice
@@ -37,7 +44,7 @@ Xclk vddd 0 clk_req clk clock_cosim
 Vrst   rst_s  0 pwl(0 0 {trst} 0 {trst+0.1n} {vddd})
 Rrst   rst_s  rst_n 50
 
-* ---- one dark frame, then idle ----
+* ---- a dark window, a bias cycle by hold, then idle ----
 Vdrn  drn_s 0 pwl(0 {vidle}
 + {tx1} {vidle} {tx1+tr} {vcmd} {tx1+tw+1.5n} {vcmd} {tx1+tw+1.5n+tr} {vidle})
 Rdrn  drn_s drn 50
@@ -46,19 +53,31 @@ Vshut shut_s 0 pwl(0 {vidle}
 Rshut shut_s shut 50
 Ipd0  pd0 0 0
 Ipd1  pd1 0 0
-Vstart start_s 0 pwl(0 0 {tx1+tsd} 0 {tx1+tsd+0.1n} {vddd} {tx1+tsd+40n} {vddd} {tx1+tsd+40.1n} 0)
+Vstart start_s 0 0
 Rstart start_s start 50
-Vhold hold 0 0
+Vhold hold_s 0 pwl(0 0 {thold_on} 0 {thold_on+0.1n} {vddd} {thold_off} {vddd} {thold_off+0.1n} 0)
+Rhold hold_s hold 50
 
-.save i(Vvdd) i(Vvdrv) i(Vvddd) i(Vvrst) i(Viref) v(busy) v(clk_req) v(clk)
+.save i(Vvdd) i(Vvdrv) i(Vvddd) i(Vvrst) i(Viref) v(busy) v(clk_req) v(clk) v(ctl0)
 
-.csparam tx1 = {tx1}
+.csparam thold_on = {thold_on}
+.csparam thold_off = {thold_off}
 
 .control
 tran 20p 4u 0 0.5n
-* the frame must have run and ended before the idle window, and the clock
-* must be stopped through it
-meas tran tend when v(busy)=0.5 fall=1 td=$&tx1
+* the bias must have been on under hold and off again before the idle
+* window, and the clock must be stopped through it
+meas tran bias_on max v(ctl0) from=$&thold_on to=$&thold_off
+meas tran tend when v(ctl0)=0.5 fall=1 td=$&thold_off
+meas tran busy_idle max v(busy) from=3u to=4u
+if bias_on < 0.5
+  echo "pd: bias_en never rose under hold"
+  quit 1
+end
+if busy_idle > 0.1
+  echo "pd: busy is high in the idle window"
+  quit 1
+end
 meas tran clk_req_idle max v(clk_req) from=3u to=4u
 meas tran clk_idle max v(clk) from=3u to=4u
 if clk_req_idle > 0.1
@@ -81,7 +100,7 @@ let ipd_vrst_ua = -1e6 * i_vrst
 let iref_asleep_ua = 1e6 * i_iref
 let ipd_ua = ipd_vdd_ua + ipd_vdrv_ua + ipd_vddd_ua + abs(ipd_vrst_ua)
 let tend_us = 1e6 * tend
-echo "frame_end_us = $&tend_us"
+echo "bias_off_us = $&tend_us"
 echo "ipd_vdd_ua = $&ipd_vdd_ua"
 echo "ipd_vdrv_ua = $&ipd_vdrv_ua"
 echo "ipd_vddd_ua = $&ipd_vddd_ua"

@@ -73,20 +73,21 @@ The channel's pins are listed below. Levels are those the benches apply.
 The benches drive drn and shut through 50 ohm with 200 ps edges, each supply and vrst through 1 ohm
 and 1 nH, and load out with 1 pF.
 
-The sequencer's pins are listed below. It runs from a 50 MHz clock.
+The sequencer's pins are listed below. It runs from a 50 MHz clock that stops at its source while
+the channel is idle.
 
 | pin | direction | function |
 |---|---|---|
-| clk | in | 50 MHz clock |
-| rst_n | in | reset, asserted asynchronously, released on the clock |
-| start | in | a rising edge starts a frame |
-| hold | in | keeps the bias on while idle |
-| bias_clks[7:0] | in | bias settling clocks before the first read (10 in the benches) |
+| clk | in | 50 MHz clock; may stop low while clk_req is low (section 3.4) |
+| rst_n | in | reset, asserted asynchronously, released through two clock edges; while low, both storage resets are on and clk_req is high |
+| start | in | asynchronous; its rising edge is captured by a flop clocked by start itself (section 3.4) |
+| hold | in | asynchronous; keeps the bias on while idle; a change raises clk_req |
+| bias_clks[7:0] | in | bias settling clocks before the first read (10 in the benches; 0 skips the phase) |
 | bias_en, az, smp | out | to ctl0, ctl1, ctl2 |
 | prst_n[1:0], rsel_n[1:0] | out | to ctl3, ctl4 and ctl5, ctl6 |
 | valid | out | high for one clock a pixel while out holds that pixel's value |
-| busy | out | high from start to the end of the frame, the arming at its end included |
-| clk_req | out | clock request, so that clk can stop at its source while idle; not built yet (section 3.4) |
+| busy | out | high through the frame, the arming at its end included, and through the arming after reset |
+| clk_req | out | clock request: high from a start edge, while busy, through reset and the arming after it, and while hold and bias_en differ |
 
 ## 3. Command timing
 
@@ -110,8 +111,11 @@ stretch window is not reached: M2 never opens (section 8).
 
 No window may open while busy is high. busy covers the whole frame, including the arming of both
 pixels (ARM, 3 clocks) that ends every frame and follows every reset. An exposure during a read-out
-lands in pixel 0's reset sample and leaves a ghost in the next frame. The benches open every window
-while the sequencer is idle; the case of a window during a read-out is not run yet (section 8).
+may spoil that frame; because the frame ends by arming both pixels, it leaves nothing in the next
+one. In the recorded run `make ghost` (benches/ghost.sp, tt, schematic with pixel2 and shdrv_out
+extracted, on the sequencer of this release) a window with a full-scale pulse on both pixels in
+pixel 0's reset sample moved that frame's read-outs by +653 mV and -783 mV, and the dark frame after
+it read within 0.003 mV of the dark frame before it.
 
 The read-out should start within 1 us of the window's close. The cds bench stores each level 1 us
 before the read-out starts, and the INL figures of section 4 hold for that wait.
@@ -134,17 +138,31 @@ clk, as rtl/seq.sv sets them.
 
 bias_en falls at the end of the frame unless hold is high, which puts the channel in power-down.
 
-### 3.4 Start edges and clock restart (not yet stated)
+### 3.4 Start edges and clock restart
 
-This section will be completed when the reworked sequencer lands. The clock must stop at its
-source while the channel is idle (section 5), so the sequencer will capture start asynchronously
-and raise clk_req. Until then the following are not yet stated:
-- which start edges begin a frame at reset release and in the last clocks of a frame;
-- the shortest start pulse that is never lost while the clock is stopped;
-- the delay from clk_req to a running clock that the system must meet, and how a change of hold or a
-  reset release requests the clock;
-- the wake-up time counted from start with the clock's restart included. The wake-up figure of
-  section 5 is measured with a free-running clock.
+start is captured by a flop clocked by start itself and cleared by a synchronised acknowledge, so a
+start is never lost while the clock is stopped. With rst_n high:
+- a rising edge while busy is low begins a frame, whether clk runs or not;
+- an edge while busy is high begins the next frame as soon as the present frame has ended, except
+  an edge within the first clock period of a frame, which the acknowledge clears and which is
+  ignored; several edges within one frame begin one frame;
+- a start held high begins one frame; a start pulse shorter than a clock (2 ns in the logic bench)
+  begins a frame.
+An edge while rst_n is low is ignored, and a start held high across the release begins nothing. An
+edge after the release begins a frame as soon as the arming after reset ends.
+
+clk_req asks for the clock. It is high from a start edge until the frame has ended (ARM included),
+through reset and the arming after it, and while hold and bias_en differ; the clock gate inside the
+sequencer (the kit's sg13g2_lgcp_1) takes its enable from a register, and the synchronisers run on
+the ungated clock. The system must restart clk after clk_req rises and may stop it, low, after
+clk_req falls. The benches' clock source restarts 40 ns after clk_req rises, with whole 20 ns
+periods, and that restart is included in the wake-up figure of section 5. From a start edge with
+the clock stopped, the frame's first phase begins with the third clock edge.
+
+The logic bench (tb/seq_tb.sv, around the model) checks these rules: a start at every clock of a
+frame, a start held high, a start across reset release, a start glitch, bias_clks of 0, 1 and 255,
+hold changes while idle and in a frame, a reset in mid-frame, and the clock stopped and restarted
+while idle, at a frame's end, at reset release and at a hold change.
 
 ## 4. Electrical characteristics
 
@@ -227,12 +245,13 @@ nodes and the plates of Cs and Cf are clamped to vss. Both commands idle low, so
 driver's first stages conducts with the commands at 0 V; at the highest idle level of 0.3 V one
 first-stage NMOS conducts in subthreshold.
 
-The sequencer's clock must stop at its source while the channel is idle: a clock gate and clock tree
-fed by a free-running 50 MHz clock draw more than the power-down limit on their own. The clock
-request that allows it is not built yet (section 3.4), and the sequencer runs in the benches as
-co-simulated logic that draws no supply current, so the power-down figure below counts the analog
-pins, vrst, the level shifters' vddd and the reference generator's output mirror on vdd, and not the
-sequencer.
+The sequencer's clock stops at its source while the channel is idle: a clock gate and clock tree fed
+by a free-running 50 MHz clock draw more than the power-down limit on their own. In the pd bench the
+sequencer is the routed netlist of the stock flow, kit standard cells at transistor level, with its
+clock stopped, so the power-down figure counts it on vddd with the analog pins, vrst, the level
+shifters and the reference generator's output mirror on vdd. The sequencer alone leaks 1.52 uA at
+fast_hot with its clock stopped (seq_leak bench), over the plan's 0.8 uA share: 30 flops at about
+22 nA each are most of it (doc/failures.md 6.4).
 
 The table below gives the power, power-down and wake-up figures. Active power is averaged over one
 frame from the exposure to the end of the read-out, with every supply pin and vrst counted.
@@ -329,22 +348,17 @@ level shifters, which no bench prints; any lifetime or reliability analysis at 3
 
 ## 8. Not met yet
 
-signoff/pending lists every row not met and every part not built. In plain terms:
-- The real-number model of the channel is not built, so the dynamic range (60 dB at 85 C, stretch
-  66 dB) and the model's agreement with the transistor CDS transfer have no figure yet.
-- The logic bench around the model and the OpenROAD flow of the sequencer (setup and hold slack,
-  routing violations) are not built.
-- The sequencer's clock gate and asynchronous clock request are not built, nor the rules of
-  section 3.4 (start edges at reset release and in a frame's last clocks, start capture while the
-  clock is stopped, the clock request's cover of ARM, hold changes and reset release).
-- The case of a window that opens during a read-out is not run.
-- The synthesized sequencer is not in the power-down bench, so the power-down figure leaves out the
-  sequencer's own current (section 5).
-- The 0.25 ns stretch window is not reached: G2 does not fall far enough and M2 never opens. The
-  stretch gates nothing.
-- The planted faults of the model and of the logic are not built.
-- The stability bench's operating point converges only through ngspice's transient fallback, so its
-  phase margins were not checked against a converged operating point.
-- At the crossing of fast devices, 3.0 V and 85 C, which no row names, the wake-up bench never
-  settles within 1 mV, because the reference frame's store droops over its 10 us longer hold; the
-  case is not mended.
+signoff/pending lists every row not met, with its figure. In plain terms:
+- The sequencer's share of the power-down budget is missed: 1.52 uA at fast_hot with its clock
+  stopped, against the plan's 0.8 uA (row seq_leak). The whole macro meets the 2 uA power-down limit
+  with it (section 5). Three attempts are recorded (doc/failures.md 6.4); the flops alone leak
+  0.67 uA, and only a sequencer core behind a vddd header switch would reach the share.
+- The 0.25 ns stretch window is not reached: G2 does not fall far enough and M2 never opens; the
+  model, with its typical fit, finds no response either (doc/model.md). The stretch gates nothing.
+- Light between the window's close and drn's fall leaves 1.3 to 1.5 % of a held-open pixel in the
+  store (section 3.1); no row covers that interval.
+- The stability bench's operating point is found only through ngspice's transient fallback, so its
+  phase margins were not checked against an operating point found by Newton's method.
+- At the crossing of fast devices, 3.0 V and 85 C, which no row names, the wake-up bench misses its
+  1 mV band by 0.3 mV, because the reference frame's store droops over its 10 us longer hold
+  (doc/crossings.md); that run was made before the clock request, and is not mended.

@@ -11,8 +11,11 @@ between frames.
 The circuits are hand-written SPICE on the kit's sg13_hv devices at 3.0 to 3.6 V, with the sequencer
 in SystemVerilog on the 1.2 V side. The core (the pixel pair and the driver's final stage) is drawn
 with the kit's PCells by layout/core.py and extracted, and every bench simulates the extracted core
-inside the schematic column with its estimated long lines. The real-number model, the sequencer's
-clock request and its flow are not built yet (section 5).
+inside the schematic column with its estimated long lines. A real-number SystemVerilog model of the
+channel (model/miyal.sv) takes its parameters from block simulations at each corner and runs the
+records too long for the transistors; the sequencer goes through the kit's stock OpenROAD flow, and
+its routed netlist, at transistor level, is counted in the power-down current. DATASHEET.md is the
+datasheet.
 
 ## 1. Block diagram
 
@@ -107,26 +110,31 @@ rewrites the generated tables of DATASHEET.md and of section 2 here from their f
 to the whole run's build/signoff/miyal and build/signoff/core. Every run folder made through make
 holds a RUN file with its commit and date, which each plot and table names.
 
+`make logic` runs the Icarus reset test and the logic bench. `make flow` runs the stock OpenROAD
+flow on the sequencer into build/flow and prints its slack and violations; `make seqnet` turns its
+result into build/seq/seq.sp for ngspice (part of `make build`). `make model-long` runs the model's
+long records (doc/model.md), and `make ghost` the recorded run of an exposure during read-out.
 `make crossings` runs the shortest benches at the corner crossings outside CI (doc/crossings.md).
 `.ci/run` installs the Python packages and calls `make test`.
 
 ## 4. Tools
 
 Miyal needs ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (its libvvp), KLayout with the
-kit's PCell library, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), python3 with numpy, scipy,
+kit's PCell library, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD and Yosys (read_slang), the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), python3 with numpy, scipy,
 pytest and matplotlib (for the plots), and `signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck,
 Magic and netgen for the drawn core. `signoff run` judges every row of the specification at every corner and
 prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed stands in signoff/pending, which `make test` prints after the run.
 
-## 5. What is not built yet
+## 5. What is not met
 
-signoff/pending lists every row not met and every part not built, with its figure or reason. The
-parts not built are the real-number model with its noise estimate and fit, the logic bench around
-it, the OpenROAD flow of the sequencer, the sequencer's clock gate and clock request with the
-review findings L6 (its out-of-order case), L7, L8 and P1, the synthesized sequencer in the pd
-bench, and the planted faults of the model and the logic. The 0.3 ns stretch window is not reached
-(doc/failures.md 2.14).
+signoff/pending lists every row not met, with its figure and reason. The sequencer's share of the
+power-down budget is missed: the routed sequencer leaks 1.52 uA with its clock stopped at fast_hot
+against the plan's 0.8 uA (the whole macro still meets the 2 uA limit). Three attempts are recorded
+in doc/failures.md 6.4; the 30 flops alone leak 0.67 uA. The 0.3 ns stretch window is not reached
+(doc/failures.md 2.14). Two notes of earlier runs stand there too: the stability bench's operating
+point is found only by ngspice's transient fallback, and the wake bench at the crossing ff, 3.0 V,
+85 C misses its 1 mV band by 0.3 mV (doc/crossings.md).
 
 ## 6. Ports
 
@@ -147,21 +155,32 @@ The channel's ports are listed below.
 | ctl0 .. ctl6 | in | 1.2 V | bias_en, az, smp, prst0_n, prst1_n, rsel0_n, rsel1_n from seq |
 | out | out | vref down to vref - 1 V | CDS output, valid during seq's valid |
 
-The sequencer's ports are listed below; it runs at 50 MHz. Its clock must stop at the source while
-the channel is idle, because a clock gate and a clock tree fed by a free-running 50 MHz clock draw
-more than the power-down limit on their own (doc/review.md, R2). The sequencer will raise an
-asynchronous clock request on start for that, and the wake-up time will count the clock's restart;
-neither is built yet.
+The sequencer's ports are listed below; it runs at 50 MHz. Its clock stops at the source while the
+channel is idle: a clock gate and a clock tree fed by a free-running 50 MHz clock draw more than the
+power-down limit on their own (doc/review.md, R2). clk_req asks for the clock; the benches' clock
+source (benches/clock_source.sv) restarts 40 ns after clk_req rises, with whole 20 ns periods, and
+that restart counts in the wake-up time.
 
 | port | direction | function |
 |---|---|---|
-| clk, rst_n | in | clock and asynchronous reset |
-| start | in | asynchronous; a rising edge starts a frame's readout |
-| hold | in | keeps the bias on while idle |
-| bias_clks[7:0] | in | bias settling clocks before the first read (10) |
+| clk | in | 50 MHz clock, running while clk_req is high; it may stop low while clk_req is low |
+| rst_n | in | asynchronous reset, active low; released through a two-flop synchroniser. While low, both storage resets are on (armed) and clk_req is high; after release the sequencer arms both pixels for three clocks and goes idle |
+| start | in | asynchronous, captured by a flop clocked by start itself, so the clock may be stopped; see the start rules below |
+| hold | in | asynchronous; keeps the bias on while idle (bias_en follows it through a synchroniser; a change raises clk_req) |
+| bias_clks[7:0] | in | bias settling clocks before the first read (10); 0 skips the phase |
 | bias_en, az, smp | out | bias enable, CDS auto-zero, CDS sample switch |
 | prst_n[1:0], rsel_n[1:0] | out | storage reset and row select of each pixel |
 | valid, busy | out | output valid (one clock a pixel); frame in progress, the arming at its end included |
+| clk_req | out | clock request: high from a start edge, while busy, through reset and the arming after it, and while hold and bias_en differ |
+
+Start rules (rst_n high): a rising edge of start while busy is low begins a frame, whether the clock
+runs or not. An edge while busy is high begins the next frame as soon as the present one has ended,
+except an edge within the first clock period of a frame, which is ignored; several edges within one
+frame begin one frame. An edge while rst_n is low is ignored, and a start held high across the
+release begins nothing; an edge after the release begins a frame when the arming after reset ends.
+A start held high begins one frame. No window may open while busy is high: an exposure during a
+read-out may spoil that frame (its next dark frame reads clean; doc/review.md, L6). The logic
+bench (tb/seq_tb.sv) checks these rules.
 
 ## 7. Tree
 
@@ -169,7 +188,10 @@ neither is built yet.
 |---|---|
 | ip/ | one SPICE subcircuit a block; column and channel are levels |
 | rtl/seq.sv | sequencer |
-| benches/ | ngspice decks, one a bench |
+| tb/ | the logic bench around the model (seq_tb.sv) and the Icarus reset test |
+| model/ | the real-number model (miyal.sv) and its command bench: block decks, fit, long records |
+| flow/ | the stock OpenROAD flow of the sequencer, its timing script and the netlist for ngspice |
+| benches/ | ngspice decks, one a bench; the bench-side clock source and d_cosim wrappers |
 | layout/ | core.py draws pixel2 and shdrv_out; core_png.py and core_size.py picture and measure them |
 | meas/ | measurement scripts run after the decks, with tests in tests/ |
 | report/ | the datasheet's plots and generated tables from a run folder (make plots, make datasheet) |

@@ -99,6 +99,16 @@ Synthesis of the reworked sequencer gave 35 flops: Yosys recoded the 3-bit phase
 Each flop of the kit leaks 20 to 30 nA at ff, 1.32 V and 85 C (a transient of one sg13g2_dfrbpq_1 in
 each state). `(* fsm_encoding = "none" *)` on the phase register keeps it binary: 30 flops.
 
+### 1.12 Operating point with the routed sequencer
+The first pd run with the routed sequencer at transistor level (pd, fast_hot) found no operating
+point: gmin stepping, source stepping and the transient operating point all failed, the last on a
+photodiode's junction. The sequencer's reset left prst_n high, so both storage nodes floated behind
+two off PMOS switches with only junction leakage and a 1 fS gmin to hold them. With the d_cosim
+sequencer the controls sat between the rails at the operating point and MR conducted. Reset now
+holds both storage resets on (MR on), as arming does, so the operating point ties each storage node
+to the reset line; the arming after reset then ends as before. The operating point converges by
+gmin stepping.
+
 ## 2. Pixel, column and shutter driver
 
 ### 2.1 vdd ringing on the G-line edges
@@ -349,3 +359,18 @@ global density rule or an 800 x 800 um coverage rule (Activ, GatPoly, Metal1 to 
 ORFS's metal fill (USE_FILL = 1) took only TopMetal1 and TopMetal2 above their floors. These
 rules hold on the assembled chip after its fill; flow/run.sh prints them in a note and counts
 every other marker in violations.
+
+### 6.4 Sequencer leakage over its budget
+The plan gives the sequencer 0.8 uA with its clock stopped (ff, 1.32 V, 85 C). The routed netlist
+leaks about twice that (seq_leak bench, fast_hot). By cell (flow/leak_cells.py on the run with the
+stock clock tree): 30 flops 0.67 uA (22 nA each), 125 logic cells 0.64 uA, 14 clock-tree cells
+0.24 uA, 20 port buffers 0.12 uA. Three attempts, each a seq_leak run at fast_hot:
+1. The phase register kept binary (`fsm_encoding "none"`), 35 to 30 flops: 1.74 uA with the stock
+   clock tree of 13 sg13g2_buf_4.
+2. The clock tree built of sg13g2_buf_1 only (CTS_BUF_LIST): 1.55 uA, at the same slack.
+3. The phase counter loads each phase length as it is and ends at 1, so bias_clks needs no
+   subtractor (194 to 187 cells): 1.52 uA.
+The flops alone take 0.67 uA, so no choice of logic reaches 0.8 uA while the sequencer keeps its
+registers powered; the remaining step is a core behind a vddd header switch with isolated outputs,
+not built. The whole macro still meets the 2 uA power-down limit with this sequencer (pd row).
+The row seq_leak records the three attempts as out of reach and stays in signoff/pending.
