@@ -6,11 +6,12 @@
 * `make seqnet`; signoff includes it as the cell seq). Reset, fifteen clocks,
 * in which the sequencer arms both pixels, settles in IDLE and drops clk_req;
 * then the clock stops low at its source, and the vddd current is averaged
-* from the transient 1 us later. A whole frame is not run: with 1,500 PSP
-* devices ngspice takes about a second a nanosecond while the clock runs, and
-* a frame is 1.34 us. A frame ends through ARM into IDLE with the registers
-* as the arming after reset leaves them (phase, count, pixel, run flag, start
-* capture, synchronisers, outputs), so the idle state is the same.
+* from the transient 1 us later. A whole frame is not run here: with 1,500
+* PSP devices the same deck with a frame took 33 minutes. A frame ends through
+* ARM into IDLE with the registers as the arming after reset leaves them but
+* pixel (1 after a frame, 0 after reset); run once with a frame from a start
+* at 400 ns, the idle current was 1.5536 uA against 1.5517 uA after the arming
+* alone (fast_hot, 202-cell netlist).
 * 1 us after the stop the current is within 0.3 % of where it settles (1.7358
 * uA there, 1.7406 uA 4.5 us after the stop, fast_hot, on an earlier netlist).
 * Ideal inputs with 100 ps edges; 5 fF on every output (a LevelUp input and

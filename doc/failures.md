@@ -340,8 +340,9 @@ endpoint.
 The first seq_leak deck ran a whole frame (3.6 us with the clock) on the routed netlist, and
 signoff stopped it after 30 minutes. About 1,500 PSP devices take 14 ms a Newton iteration, about
 1.4 s a nanosecond of running clock at reltol 1e-4. The deck now runs the reset and the arming
-only (15 clocks), at reltol 1e-3, in 4.6 minutes; the arming ends in IDLE with the same register
-contents as a frame does.
+only (15 clocks), at reltol 1e-3, in 4.6 minutes. The arming ends in IDLE with the registers as a
+frame leaves them but pixel; one run with a whole frame (33 minutes) read 1.5536 uA against
+1.5517 uA after the arming alone.
 
 ### 6.3 Density markers in the flow's DRC
 The flow's KLayout DRC (sg13g2_minimal) gave 15 markers on the 117 x 117 um block, every one a
