@@ -45,7 +45,8 @@ $(BUILD)/rtl/seq_bench.vvp: benches/seq_bench.sv benches/clock_source.sv rtl/seq
 # flow: always a fresh run into build/flow, printing slack and violations.
 # seqnet: the routed sequencer as kit standard cells for ngspice, from the
 # flow run in build/flow, which runs again only when its sources change.
-FLOW_SRC := rtl/seq.sv flow/config.mk flow/seq.sdc flow/sta.tcl flow/run.sh
+FLOW_SRC := rtl/seq.sv flow/config.mk flow/seq.sdc flow/sta.tcl flow/run.sh \
+            flow/make_tracks.tcl flow/fastroute.tcl
 
 flow:
 	flow/run.sh $(BUILD)/flow

@@ -31,8 +31,16 @@ export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES      = $(TYP_LIB_FILES)
 
 # ---- floorplan and placement ------------------------------------------------
-export CORE_UTILIZATION = 40
+# 30 %: at 40 % the detailed router kept one Metal3 spacing error through 13
+# iterations (132 s); at 30 % it finished clean after 4 (32 s).
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
+
+# ---- routing ---------------------------------------------------------------------
+# Tracks on the cells' grid and a larger global-routing margin than the
+# platform's: global routing took 26 s with the platform's settings, 5 s so.
+export MAKE_TRACKS   = $(MIYAL_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(MIYAL_ROOT)/flow/fastroute.tcl
 
 # ---- clock tree ----------------------------------------------------------------
 # The Liberty's fanout limit of 8 binds the tree too: leaves of at most 8 sinks,
