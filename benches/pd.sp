@@ -63,6 +63,12 @@ Rhold hold_s hold 50
 .csparam thold_on = {thold_on}
 .csparam thold_off = {thold_off}
 
+* reltol 1e-3, as in seq_leak: with the sequencer's 1,500 devices the run
+* was stopped after 30 minutes at the project's 1e-4 and took 20 minutes at
+* 1e-3 (fast_hot, 1.80 uA). The idle window is averaged over 1 us with no
+* switching in it.
+.option reltol=1e-3
+
 .control
 tran 20p 4u 0 0.5n
 * the bias must have been on under hold and off again before the idle

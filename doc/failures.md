@@ -375,3 +375,10 @@ The flops alone take 0.67 uA, so no choice of logic reaches 0.8 uA while the seq
 registers powered; the remaining step is a core behind a vddd header switch with isolated outputs,
 not built. The whole macro still meets the 2 uA power-down limit with this sequencer (pd row).
 The row seq_leak records the three attempts as out of reach and stays in signoff/pending.
+
+### 6.5 The pd bench with the routed sequencer
+With the routed sequencer at transistor level inside the whole channel, the pd bench at fast_hot
+was stopped by signoff after 30 minutes at reltol 1e-4. At reltol 1e-3 it took 20 minutes and gave
+1.80 uA (vddd 1.59 uA, of which the sequencer about 1.52 uA). A shorter timeline with a 1 ns print
+step stopped at 151 ns on 'timestep too small' at a photodiode junction while the arming ended,
+so the bench keeps its 20 ps first step and 0.5 ns largest step, and signoff allows it 45 minutes.

@@ -36,7 +36,7 @@ The table below gives each case of the second review with its run and the result
 | id | test or run | result |
 |---|---|---|
 | R1 | Recorded run: a copy of the project whose sequencer selects pixel 0 in both read slots and never pixel 1, through the channel bench at tt. | The first frame pair alone (the old bench) gives a rejection of 0.0003 %, a pass with pixel 1 never read. With the exchanged frame the bench gives reject_pct 111,100 % and signal_min_mv 0, so channel_typ and channel_signal fail. The case held; the unbroken channel gives 0.127 % and 874 mV at tt. |
-| R2 | Recorded run: `signoff sim signoff/miyal.toml clock_idle --corner fast_hot`, the kit clock gate (sg13g2_lgcp_1) idle with its enable low and a 50 MHz clock, alone and behind a root buffer with 20 fF of tree wire. | Gate alone 0.72 uA; buffer, wire and gate 3.01 uA, above the 2 uA limit on its own. The case holds; the clock request is not built yet. |
+| R2 | Recorded run: `signoff sim signoff/miyal.toml clock_idle --corner fast_hot`, the kit clock gate (sg13g2_lgcp_1) idle with its enable low and a 50 MHz clock, alone and behind a root buffer with 20 fF of tree wire. The clock request is now built: the clock stops at its source while idle (L8). | Gate alone 0.72 uA; buffer, wire and gate 3.01 uA, above the 2 uA limit on its own. The case held; with the clock stopped the routed sequencer draws 1.52 uA at fast_hot (seq_leak), all of it leakage. |
 | R3 | signoff/miyal.toml gives pixel2 and shdrv_out their layouts, so every bench simulates the extracted core; signoff/core.toml judges DRC, LVS and extraction. | See section 3: the FWHM and peak rows are met on the extracted core at every corner. |
 
 ## 3. Review of the first landed channel
@@ -52,7 +52,9 @@ line says otherwise.
 | L3 | signoff/core.toml: DRC of the drawn shdrv_out with no decoupling inside; the decap leaf holds every bank in 75 x 75 um plates. vdrv droop printed by the shutter and edges benches. | DRC clean. vdrv droop 2.13 % at tt, 1.72 % slow_hot, 1.75 % slow_cold, 2.56 % fast_hot (budget 3 %). The decap block holds 42 plates, 236,250 um2 of MIM. |
 | L4 | hold bench (row armed_hold) at tt and fast_hot: dark store 1 ms after arming against 2 us after. The shutter bench prints the dark store against the well and pd's lowest level; the cds bench the hold droop. rshunt removed. | armed_hold 0.037 % at tt and 0.088 % at fast_hot (limit 0.1 %, whole run on 8dc9531). MR's pedestal 4.4 mV at tt, 5.5 mV at fast_hot. Dark store below the well by 143, 196, 196 and 120 mV at tt, slow_hot, slow_cold and fast_hot; pd's lowest level 0.36, 0.22, 0.22 and 0.45 V. Hold droop 0.0015 % at fast_hot (budget 0.1 %; 1.26 % before the reset line). doc/failures.md 1.6a and 2.13 give the causes found on the way. |
 | L5 | channel bench: the in-window pulse sits at the centre measured at tt; the bench prints its distance from each in-window frame's own centre and its time after G1's far-row half rise. The wake bench places its pulses the same way. | tt: 4 ps from the centre, 0.376 ns after G1's half rise, switch window 0.706 ns; channel_signal 806 mV. slow_hot: 140 ps before that corner's centre, 0.227 ns after G1's half rise; channel_signal 669 mV (575 mV before). The pulse time is fixed before the run because one ngspice session can run the co-simulated sequencer only once, so a first run cannot set it; at the slow corners the pulse therefore sits early by the driver's extra delay, as the bench prints. |
-| L6 to L8 | Not built yet: they concern the sequencer. | Listed in signoff/pending with their rules. |
+| L6 | Logic bench (tb/seq_tb.sv): around the model, a window with light on both pixels during a frame's read-out, then a dark frame. Recorded run `make ghost` (benches/ghost.sp, `signoff sim signoff/miyal.toml ghost --corner tt`): the whole channel with the sequencer, a window with a full-scale pulse on both pixels in pixel 0's reset sample (138 ns after prst0_n's rise), then a dark frame. | Logic bench: the dark frame reads within 1 mV of the dark reference (0 failures). Ghost run at tt: the spoiled frame reads +653.2 mV (pixel 0) and -783.4 mV (pixel 1) from the dark reference; the dark frame after it reads -0.002 mV and -0.003 mV from it. No ghost. |
+| L7 | Logic bench: a start edge in the middle of every clock period of a frame (67 cases), a start held high for 4 us, a 2 ns start, an edge during reset, a start held across the release, an edge 5 ns after the release. The rules are stated in the README's and the datasheet's port tables. | 148 frames checked clock by clock, 0 failures: an edge in a frame's first clock period is ignored, any later edge begins the next frame at the end of the present one, an edge during reset is ignored, a start held across the release begins nothing, an edge after the release begins one frame after the arming. |
+| L8 | Logic bench with the clock source that stops while clk_req is low (benches/clock_source.sv, 40 ns restart): every idle period has the clock stopped; starts, hold changes and resets arrive with the clock stopped. seqcheck bench (tt): clk_req and the clock after a frame. Wake bench at slow_hot and slow_cold with the clock's restart. | Logic bench: 0 failures; hold reaches bias_en with the clock stopped, a reset with the clock stopped arms both pixels. seqcheck: clk_req and the clock low after the frame, 0 phase errors. wake_us 0.802 us at slow_hot and at slow_cold (0.771 us before the restart was counted; limit 1 us). |
 
 ## 4. Review of the revised plan
 
@@ -60,7 +62,7 @@ The table below gives each case of the review of the revised plan with its run a
 
 | id | test or run | result |
 |---|---|---|
-| P1 | Not built yet: it concerns the sequencer's clock request. | Listed in signoff/pending with its rule. |
+| P1 | Logic bench: at every fall of clk_req the outputs must be idle and armed (busy, az, smp, valid low, both prst_n high, both rows selected) and bias_en equal to hold; clk_req must be high at every sampled clock while busy. The clock stops at every frame's end, after reset release and after each hold change. | 0 failures. A copy with clk_req built from busy in place of the run flag (not committed; compiled by hand into the same bench) fails 4 checks: no arming after reset release, clk_req low during reset, no arming after a reset with the clock stopped, and bias_en left unequal to hold when the clock stops. |
 | P2 | hold bench, as L4. | 0.037 % at tt and 0.088 % at fast_hot (whole run on 8dc9531). |
 | P3 | shutter bench prints the dark store against the well at every corner. | 120 to 196 mV below the well, the least at fast_hot. |
 | P4 | shutter and edges benches print the vdrv droop; the bank was sized from the opening charge measured at fast_hot (25 pC). | 1.72 to 2.56 % (budget 3 %). |
