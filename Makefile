@@ -9,7 +9,7 @@ BUILD    := build
 export PDK_ROOT ?= /opt/pdk
 
 BENCHES  := shutter shutter_fast shutter_leak edges pair cds stability wake pd power channel \
-            levelup seqcheck clock_idle hold model seq_leak
+            levelup seqcheck clock_idle hold model seq_leak pd_analog
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
