@@ -20,6 +20,12 @@ Lvdd   vdd_l  vdd   1n
 Vvrst  vrst 0 {vdd-0.25}
 
 * ---- controls, held: bias on, pixel 1 selected and in reset ----
+* Pixel 0 is deselected, as while pixel 1 is read, and its reset is held on
+* too: in the read-out its store holds the reset level as charge, which an
+* operating point can't represent. With MR0 off as well as M2 the store
+* reached vrst only through two off switches, the operating point came only
+* from the transient fallback with the store near vss and the follower off,
+* and Cs + Cf had not charged through Rdcb (out 0.27 V high at tt).
 Vhigh  high_s 0 {vdd}
 Rhigh  high_s high 50
 Vlow   low_s  0 0
@@ -33,7 +39,7 @@ Vvrefa vrefa_s 0 {vref}
 Rvrefa vrefa_s vrefa 10k
 XCRa   vrefa 0 cap_cmim w=36.51u l=36.51u
 Xbiasa vdd 0 irefa high vbna vbnca vbpa vbpca bias
-Xcola  vdd vrst 0 low high high low high low cola pd0a pd1a column
+Xcola  vdd vrst 0 low high low low high low cola pd0a pd1a column
 Xsrca  0 vrst vdd cola vbna vbnca high colsrc
 XSSNa  cola high cza 0   sg13_hv_nmos w=2u  l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XSSPa  cola low  cza vdd sg13_hv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
@@ -57,7 +63,7 @@ Vvrefb vrefb_s 0 {vref}
 Rvrefb vrefb_s vrefb 10k
 XCRb   vrefb 0 cap_cmim w=36.51u l=36.51u
 Xbiasb vdd 0 irefb high vbnb vbncb vbpb vbpcb bias
-Xcolb  vdd vrst 0 low high high low high low colb pd0b pd1b column
+Xcolb  vdd vrst 0 low high low low high low colb pd0b pd1b column
 Xsrcb  0 vrst vdd colb vbnb vbncb high colsrc
 XSSNb  colb high czb 0   sg13_hv_nmos w=2u  l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XSSPb  colb low  czb vdd sg13_hv_pmos w=4u  l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
@@ -71,9 +77,16 @@ Xloadb outb 0 cap_cmim w=25.82u l=25.82u
 Vprobeb innb nb    dc 0 ac 1
 Iprobeb 0    innb  dc 0 ac 0
 
-.save v(na) v(inna) v(nb) v(innb) i(vprobea) i(vprobeb)
+.save v(na) v(inna) v(nb) v(innb) v(outa) v(outb) i(vprobea) i(vprobeb)
 
 .control
+* operating point: each loop holds out at vref + Vos (Rdcb adds its leakage)
+op
+let out_az_v = v(outa)
+let out_amp_v = v(outb)
+echo "out_az_v = $&out_az_v"
+echo "out_amp_v = $&out_amp_v"
+
 * voltage injection
 ac dec 40 100 2g
 let tva = -v(na)/v(inna)
