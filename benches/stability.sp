@@ -23,9 +23,9 @@ Vvrst  vrst 0 {vdd-0.25}
 * Pixel 0 is deselected, as while pixel 1 is read, and its reset is held on
 * too: in the read-out its store holds the reset level as charge, which an
 * operating point can't represent. With MR0 off as well as M2 the store
-* reached vrst only through two off switches, the operating point came only
-* from the transient fallback with the store near vss and the follower off,
-* and Cs + Cf had not charged through Rdcb (out 0.27 V high at tt).
+* reached vrst only through two off switches, and the operating point came
+* only from the transient fallback, with the store where the transient left
+* it and Cs + Cf not charged through Rdcb (out 0.27 V high at tt).
 Vhigh  high_s 0 {vdd}
 Rhigh  high_s high 50
 Vlow   low_s  0 0

@@ -357,8 +357,6 @@ signoff/pending lists every row not met, with its figure. In plain terms:
   model, with its typical fit, finds no response either (doc/model.md). The stretch gates nothing.
 - Light between the window's close and drn's fall leaves 1.3 to 1.5 % of a held-open pixel in the
   store (section 3.1); no row covers that interval.
-- The stability bench's operating point is found only through ngspice's transient fallback, so its
-  phase margins were not checked against an operating point found by Newton's method.
 - At the crossing of fast devices, 3.0 V and 85 C, which no row names, the wake-up bench misses its
   1 mV band by 0.3 mV, because the reference frame's store droops over its 10 us longer hold
   (doc/crossings.md); that run was made before the clock request, and is not mended.

@@ -109,6 +109,24 @@ holds both storage resets on (MR on), as arming does, so the operating point tie
 to the reset line; the arming after reset then ends as before. The operating point converges by
 gmin stepping.
 
+### 1.13 Operating point of the stability bench
+Since rshunt went, the stability bench's operating point failed gmin and source stepping at every
+corner and came from ngspice's transient fallback (stability at tt, slow_hot, slow_cold and
+fast_hot, commit 03587b2; schematic, pixel2 extracted). The bench held pixel 0 deselected with its
+reset and M2 off, so its store sn0 reached vrst only through two off PMOS switches, and the
+follower's drain fd0 hung behind it. At tt a 1 Tohm test resistor on each sn0 alone let gmin
+stepping converge, and rshunt in a test copy moved only sn0, fd0 (by 0.76 V) and the amplify loop's
+out. The fallback left sn0 where its transient stopped (0.11 to 0.20 V with the follower off, 2.78 V
+at fast_hot), and Cs and Cf not yet charged through Rdcb: out sat 0.27 V above inn at tt, 0.63 V at
+slow_hot and slow_cold, 0.14 V below at fast_hot. In the read-out that store holds the reset level
+as charge, which an operating point can't represent, so the bench now holds pixel 0's reset on: sn0
+sits at vrst and its follower conducts, as while pixel 1 is read. The operating point converges by
+dynamic gmin stepping at all four corners (commit 9ab68b3), and out sits within 0.24 mV of inn in
+both loops, at 1.9995 to 1.9998 V (the bench prints out_az_v and out_amp_v). pm_deg is 88.01, 89.90,
+88.75 and 87.10 deg at tt, slow_hot, slow_cold and fast_hot, against 88.02, 89.91, 88.76 and 87.10
+before; the amplify loop's own margin went from 106.4 to 102.2 deg at slow_hot and from 102.4 to
+100.7 deg at slow_cold.
+
 ## 2. Pixel, column and shutter driver
 
 ### 2.1 vdd ringing on the G-line edges
