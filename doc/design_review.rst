@@ -158,8 +158,8 @@ asynchronously and the clock stops at its source while the channel is idle.
      - high
      - In power-down a PMOS switch opens the iref path, so the generator's output rises to its rail
        and carries nothing. The benches model the generator as a PMOS mirror on vdd.
-     - pd bench counts the generator's mirror and prints iref_asleep_ua; planted fault
-       tests/faults/bias_switch_enable.patch
+     - pd and pd_analog benches count the generator's mirror and print iref_asleep_ua; planted
+       fault tests/faults/bias_switch_enable.patch, caught by the pd_analog row
    * - L2
      - smp_n idled high, so the first-stage PMOS leaked whenever the command sat below vdrv (2.6 uA
        at 3.2 V, fast_hot).

@@ -400,3 +400,14 @@ was stopped by signoff after 30 minutes at reltol 1e-4. At reltol 1e-3 it took 2
 1.80 uA (vddd 1.59 uA, of which the sequencer about 1.52 uA). A shorter timeline with a 1 ns print
 step stopped at 151 ns on 'timestep too small' at a photodiode junction while the arming ended,
 so the bench keeps its 20 ps first step and 0.5 ns largest step, and signoff allows it 45 minutes.
+
+### 6.6 CI over its 30 minutes
+The first whole CI run with the routed sequencer in pd passed in 2,431 s. Its spec check took
+1,174 s: signoff started the benches in the order of signoff/miyal.toml, so pd, listed ninth,
+started 6.5 minutes in and ran 13 minutes alone at the end. The planted fault on the iref path
+switch then reran pd in a copy for as long again. pd is now listed first, and the fault is aimed at
+a new row, pd_analog: the same power-down after a whole frame with the sequencer in d_cosim, which
+holds every supply but the sequencer's own to the 0.6 uA the plan gives them (driver 0.3, analog
+0.2, LevelUps 0.1 uA). It runs in 2.3 minutes at fast_hot: 0.276 uA, and 10.3 uA with the fault
+planted (`signoff sim ... pd_analog --corner fast_hot`, on a copy for the fault). The pd row still
+counts the routed sequencer at transistor level.
