@@ -293,6 +293,8 @@ POWER = [
     ("pd", "ipd_vddd_ua", "of it on vddd", "uA", "run.log"),
     ("pd", "ipd_vrst_ua", "of it on vrst", "uA", "run.log"),
     ("pd", "iref_asleep_ua", "current in the iref pin, powered down", "uA", "run.log"),
+    ("seq_leak", "seq_leak_ua", "of vddd, the sequencer alone with its clock stopped", "uA", "run.log"),
+    ("pd_analog", "ipd_analog_ua", "every pin but the sequencer's own, after a frame", "uA", "run.log"),
     ("wake", "wake_us", "wake-up to within 1 mV", "us", "post.log"),
 ]
 
@@ -340,7 +342,7 @@ def block_area(runs, netlists="ip", sizes=CORE_SIZE):
 
 BLOCKS = {
     "results": block_results,
-    "power": lambda runs: printed_block(runs, POWER, "the power, pd and wake benches"),
+    "power": lambda runs: printed_block(runs, POWER, "the power, pd, seq_leak, pd_analog and wake benches"),
     "oxide": lambda runs: printed_block(runs, OXIDE, "the shutter bench"),
     "area": block_area,
 }
