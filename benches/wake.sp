@@ -5,6 +5,10 @@
 * bias count; frame 2 is read after the bias has been held on for 10 us and
 * serves as the settled reference. A first frame after power-up, started from
 * the operating point and not from a power-down, is read and discarded.
+* Each frame is started tstore after its own exposure, so both stores hold
+* for the same time before their read: frame 1 waits powered down, frame 2
+* waits powered down for 0.2 us and then with the bias held on for 10 us.
+* (At ff_3v0_hot neither store moved by 0.01 mV in those 10 us.)
 
 .param vref = 2.0
 .param trst = 50n
@@ -15,12 +19,20 @@
 .param ipk  = 4.55m
 .param tpw  = 20p
 .param ted  = 5p
+* tx0: frame 0 (discarded) starts at tx0+tsd. tx1, tx2: the two exposures.
+* Frame 1 starts at tst1 = tx1+tstore; frame 2's exposure comes 1.6 us after
+* that, once frame 1 has ended, and hold rises 0.2 us later.
 .param tx0  = 300n
-.param tx1  = 2000n
-.param tx2  = 3700n
-.param thold = 3900n
 .param tsd  = 100n
-.param tst2 = {thold + 10u}
+.param tpre = 200n
+.param tbias = 10u
+.param tstore = {tpre + tbias}
+.param tx1  = 2000n
+.param tst1 = {tx1 + tstore}
+.param tx2  = {tst1 + 1600n}
+.param thold = {tx2 + tpre}
+.param tst2 = {thold + tbias}
+.param tstop = {tst2 + 1600n}
 
 .include benches/seq_cosim.inc
 .include ip/column.spice
@@ -48,10 +60,41 @@ Ipd1  pd1 0 pwl(0 0
 + {tx1+tin} 0 {tx1+tin+ted} {ipk} {tx1+tin+tpw} {ipk} {tx1+tin+tpw+ted} 0
 + {tx2+tin} 0 {tx2+tin+ted} {ipk} {tx2+tin+tpw} {ipk} {tx2+tin+tpw+ted} 0)
 
+* ---- time steps through the light pulses ----
+* The 20 ps pulse is integrated over a few time steps, and the charge it
+* leaves on pd depends on those steps. After each corner ngspice starts again
+* with a tenth of the shorter of the last step and the gap to the next corner,
+* so the steps through a pulse followed from the steps before it: at
+* ff_3v0_hot exposure 2 put 0.3 % less charge on pd than exposure 1 from the
+* same light, and frame 1 read 1.3 mV more signal than frame 2. A corner
+* every 1 ps, from 3 ps before each pulse to 3 ps after it, sets the same
+* short steps through both exposures. The source only sets breakpoints; its
+* node drives nothing.
+.param tb0 = {tin - 3p}
+Vbrk  brk 0 pwl(0 0
++ {tx1+tb0+0p} 0 {tx1+tb0+1p} 1 {tx1+tb0+2p} 0 {tx1+tb0+3p} 1
++ {tx1+tb0+4p} 0 {tx1+tb0+5p} 1 {tx1+tb0+6p} 0 {tx1+tb0+7p} 1
++ {tx1+tb0+8p} 0 {tx1+tb0+9p} 1 {tx1+tb0+10p} 0 {tx1+tb0+11p} 1
++ {tx1+tb0+12p} 0 {tx1+tb0+13p} 1 {tx1+tb0+14p} 0 {tx1+tb0+15p} 1
++ {tx1+tb0+16p} 0 {tx1+tb0+17p} 1 {tx1+tb0+18p} 0 {tx1+tb0+19p} 1
++ {tx1+tb0+20p} 0 {tx1+tb0+21p} 1 {tx1+tb0+22p} 0 {tx1+tb0+23p} 1
++ {tx1+tb0+24p} 0 {tx1+tb0+25p} 1 {tx1+tb0+26p} 0 {tx1+tb0+27p} 1
++ {tx1+tb0+28p} 0 {tx1+tb0+29p} 1 {tx1+tb0+30p} 0 {tx1+tb0+31p} 1
++ {tx2+tb0+0p} 0 {tx2+tb0+1p} 1 {tx2+tb0+2p} 0 {tx2+tb0+3p} 1
++ {tx2+tb0+4p} 0 {tx2+tb0+5p} 1 {tx2+tb0+6p} 0 {tx2+tb0+7p} 1
++ {tx2+tb0+8p} 0 {tx2+tb0+9p} 1 {tx2+tb0+10p} 0 {tx2+tb0+11p} 1
++ {tx2+tb0+12p} 0 {tx2+tb0+13p} 1 {tx2+tb0+14p} 0 {tx2+tb0+15p} 1
++ {tx2+tb0+16p} 0 {tx2+tb0+17p} 1 {tx2+tb0+18p} 0 {tx2+tb0+19p} 1
++ {tx2+tb0+20p} 0 {tx2+tb0+21p} 1 {tx2+tb0+22p} 0 {tx2+tb0+23p} 1
++ {tx2+tb0+24p} 0 {tx2+tb0+25p} 1 {tx2+tb0+26p} 0 {tx2+tb0+27p} 1
++ {tx2+tb0+28p} 0 {tx2+tb0+29p} 1 {tx2+tb0+30p} 0 {tx2+tb0+31p} 1)
+Rbrk  brk 0 1k
+
 * ---- frame 1 wakes from power-down; frame 2 after 10 us of held bias ----
+* Both starts come tstore (10.2 us) after their exposure.
 Vstart start_s 0 pwl(0 0
 + {tx0+tsd} 0 {tx0+tsd+0.1n} {vddd} {tx0+tsd+40n} {vddd} {tx0+tsd+40.1n} 0
-+ {tx1+tsd} 0 {tx1+tsd+0.1n} {vddd} {tx1+tsd+40n} {vddd} {tx1+tsd+40.1n} 0
++ {tst1} 0 {tst1+0.1n} {vddd} {tst1+40n} {vddd} {tst1+40.1n} 0
 + {tst2} 0 {tst2+0.1n} {vddd} {tst2+40n} {vddd} {tst2+40.1n} 0)
 Rstart start_s start 50
 Vhold  hold_s 0 pwl(0 0 {thold} 0 {thold+0.1n} {vddd})
@@ -59,8 +102,11 @@ Rhold  hold_s hold 50
 
 .save v(out) v(valid) v(start)
 
+.csparam tstop = {tstop}
+
 .control
-tran 20p 15.5u 0 0.5n
+set num_threads=1
+tran 20p $&tstop 0 0.5n
 wrdata wake.dat v(start) v(valid) v(out)
 .endc
 .end

@@ -50,13 +50,24 @@ at each crossing.
 
 | crossing | ipd_ua | of it on vdrv | wake_us |
 |---|---|---|---|
-| ff_3v0_hot | 0.255 | 0.181 | never settles (1000) |
+| ff_3v0_hot | 0.255 | 0.181 | 0.802 |
 | ss_3v6_cold | 0.004 | 0.001 | 0.771 |
 | tt_passives_wcs | 0.008 | 0.003 | 0.771 |
 | tt_passives_bcs | 0.008 | 0.003 | 0.771 |
 
-Wake-up misses at ff_3v0_hot, a crossing the wake row does not name (it is specified at the slow
-corners). Frame 1 reads 1.3 mV more signal than frame 2 in both pixels. Frame 2, the reference,
-holds its stored charge 10 us longer than frame 1 before its read, and at 85 C on fast devices the
-store droops by that much in 10 us; the bench then compares the droop, not the wake-up. The case is
-listed in signoff/pending (wake_crossing_ff_3v0_hot) and not mended in this release.
+The ff_3v0_hot wake figure is from this branch's wake bench (benches/wake.sp), run on its own at
+that crossing with the settings that sweeps/crossings.sh writes, schematic with pixel2 and
+shdrv_out extracted. The other three crossings' wake figures are from the earlier `make crossings`
+run, made before the clock's restart was counted, and were not run again with this bench; the pd
+figures are from that run too.
+
+Wake-up first never settled at ff_3v0_hot (wake_us 1000), a crossing the wake row does not name (it
+is specified at the slow corners): frame 1 read 1.3 mV more signal than frame 2 in both pixels.
+Frame 2, the reference, then held its store 10 us longer than frame 1. The bench now starts each
+frame 10.2 us after its own exposure, frame 1 waiting powered down, and the difference stayed at
+1.3 mV: neither store moved by 0.01 mV in those 10 us, powered down or biased. The difference was
+made during the 20 ps light pulse, which the simulator integrated over different time steps in the
+two exposures, so exposure 2 left 0.3 % less charge on pd (doc/failures.md 1.13). With the same
+steps through both pulses frame 1 lies within 0.04 mV of frame 2 at ff_3v0_hot, and wake_us is
+0.802 us, the time from start to pixel 0's first valid sample, as at tt, slow_hot and slow_cold with
+the same bench.
