@@ -67,7 +67,7 @@ Frame 2, the reference, then held its store 10 us longer than frame 1. The bench
 frame 10.2 us after its own exposure, frame 1 waiting powered down, and the difference stayed at
 1.3 mV: neither store moved by 0.01 mV in those 10 us, powered down or biased. The difference was
 made during the 20 ps light pulse, which the simulator integrated over different time steps in the
-two exposures, so exposure 2 left 0.3 % less charge on pd (doc/failures.md 1.13). With the same
+two exposures, so exposure 2 left 0.3 % less charge on pd (doc/failures.md 1.14). With the same
 steps through both pulses frame 1 lies within 0.04 mV of frame 2 at ff_3v0_hot, and wake_us is
 0.802 us, the time from start to pixel 0's first valid sample, as at tt, slow_hot and slow_cold with
 the same bench.
