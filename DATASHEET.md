@@ -357,6 +357,6 @@ signoff/pending lists every row not met, with its figure. In plain terms:
   model, with its typical fit, finds no response either (doc/model.md). The stretch gates nothing.
 - Light between the window's close and drn's fall leaves 1.3 to 1.5 % of a held-open pixel in the
   store (section 3.1); no row covers that interval.
-- At the crossing of fast devices, 3.0 V and 85 C, which no row names, the wake-up bench misses its
-  1 mV band by 0.3 mV, because the reference frame's store droops over its 10 us longer hold
-  (doc/crossings.md); that run was made before the clock request, and is not mended.
+- The 20 ps light pulse of the benches leaves a charge that follows ngspice's time steps by about
+  0.3 % (doc/failures.md 1.14). The wake bench forces equal steps through its pulses; the shutter,
+  pair, channel and ghost benches do not, and were not checked for it.

@@ -132,8 +132,8 @@ signoff/pending lists every row not met, with its figure and reason. The sequenc
 power-down budget is missed: the routed sequencer leaks 1.52 uA with its clock stopped at fast_hot
 against the plan's 0.8 uA (the whole macro still meets the 2 uA limit). Three attempts are recorded
 in doc/failures.md 6.4; the 30 flops alone leak 0.67 uA. The 0.3 ns stretch window is not reached
-(doc/failures.md 2.14). A note of an earlier run stands there too: the wake bench at the crossing
-ff, 3.0 V, 85 C misses its 1 mV band by 0.3 mV (doc/crossings.md).
+(doc/failures.md 2.14). The benches' 20 ps light pulse leaves a charge that follows the simulator's
+time steps by about 0.3 %; only the wake bench forces equal steps through it (doc/failures.md 1.14).
 
 ## 6. Ports
 

@@ -55,7 +55,7 @@ at each crossing.
 | tt_passives_wcs | 0.008 | 0.003 | 0.771 |
 | tt_passives_bcs | 0.008 | 0.003 | 0.771 |
 
-The ff_3v0_hot wake figure is from this branch's wake bench (benches/wake.sp), run on its own at
+The ff_3v0_hot wake figure is from the wake bench of commit a0da295 (benches/wake.sp), run on its own at
 that crossing with the settings that sweeps/crossings.sh writes, schematic with pixel2 and
 shdrv_out extracted. The other three crossings' wake figures are from the earlier `make crossings`
 run, made before the clock's restart was counted, and were not run again with this bench; the pd
