@@ -274,18 +274,29 @@ twin, extracted, gives 0.088 % at fast_hot and 0.037 % at tt in the whole run on
 
 ### 2.14 Stretch window
 A weak P22, matched to P12 for the closing delay, ramps a2_2 over about 0.4 ns, so a window under
-0.45 ns is swallowed: at 0.25 ns G2 dips only to 3.2 V and the pixels collect 1.4 %. Two attempts on
-shdrv_pre alone, on the extracted core (edges and shutter_fast benches):
+0.45 ns is swallowed: at 0.25 ns G2 dips only to 3.2 V and the pixels collect 1.4 %. Three attempts
+on shdrv_pre alone, on the extracted core (edges and shutter_fast benches):
 
 | attempt | change | 0.25 ns window at tt | outcome |
 |---|---|---|---|
 | 1 | P22 300 um, behind two plain inverters that carry the delay match | not run | G1/G2 difference -35 to -40 ps at tt, slow_hot and fast_hot; lag 52 ps at slow_hot |
 | 2 | attempt 1 with the first inverter at 56 um, P22 240 um, x at 36 um | FWHM 0.423 ns, peak 46 %; 0.35 ns: peak 76 % | difference +19 ps at slow_hot and +13 ps at slow_cold: the inverters' delay grows faster at low supply than the G1 path's |
+| 3 | the closing no longer shares a node with the opening. Both tapers get the same five stages (weak stage 2, a small stage 3 and a stage-4 drive that square its ramp, then the pre-final inverter), like-sized and loaded alike by gate-only dummies; the opening joins at y2 as a NOR of the squared closing edge and a high-threshold inverter on taper 1's weak ramp, which replaces x and the NAND | G2 falls to 0.06 V and M2 opens: FWHM 0.429 ns, peak 46.6 %, both pixels; 0.40 ns: peak 81.8 %, FWHM 0.50 ns | every locked row run held: difference -5.3 to 3.3 ps over the four corners, -7.3 to 7.3 ps with mismatch; lag 19.7, 45.6, 37.3 and 5.1 ps at tt, slow_hot, slow_cold and fast_hot; vdrv droop 2.87 % at fast_hot; shutter FWHM 0.753 to 0.852 ns, peak 85.8 to 103.0 %; pd 1.817 uA at fast_hot |
 
-Neither is kept. Even with G2 at 0 V, M2 moves 80 % of a full-scale pulse onto C1 only after 300 ps
-at tt, and M1 drains a pulse that lands 300 ps before its turn-off slowly, so the 0.3 ns stretch
-needs stronger pixel switches as well as a driver whose closing match tracks the supply. The
-shortest window with 80 % at tt stays about 0.45 ns (peak 86 %, FWHM 0.52 ns).
+None is kept. Attempt 3's figures are `signoff sim signoff/miyal.toml` runs on the extracted core
+(schematic, pixel2 and shdrv_out extracted) of a copy with that driver: edges at every corner with
+its three mismatch samples, shutter_fast at tt, shutter, pair and shutter_leak at every corner, pd at
+fast_hot; the 0.35 and 0.40 ns windows are raw ngspice runs of the shutter_fast deck with only the
+window changed. It still misses the stretch, and it costs margin on locked rows: M2's lag at
+fast_hot falls from 11.1 to 5.1 ps above its floor of 0 (the lag has no mismatch row), the vdrv
+droop at fast_hot rises from 2.56 to 2.87 % of its 3 % budget, the leak after closing from 0.13 to
+0.19 % at slow_hot, and G1's half level comes 532 ps after drn's instead of 466 ps, so the model's
+window constants would need refitting. The channel, wake, hold, ghost and power benches were not
+run with it. The pixel now sets the limit: even with G2 at 0 V, M2 moves 80 % of a full-scale pulse
+onto C1 only after 300 ps at tt, and M1 drains a pulse that lands 300 ps before its turn-off slowly,
+so the 0.3 ns stretch needs stronger pixel switches (a redrawn pixel2) as well as a driver like
+attempt 3's. With the driver of this release the shortest window with 80 % at tt stays about
+0.45 ns (peak 86 %, FWHM 0.52 ns).
 
 ## 3. Read-out path
 
