@@ -9,11 +9,11 @@
 * counted; its clock comes from the chip's clock source, which stops while
 * clk_req is low.
 * Sequence: reset and the arming after it, which ends through ARM into IDLE
-* with the registers as a frame's end leaves them; a dark window; then hold
-* turns the bias on for 1 us and off again, so the whole analog path goes
-* through its power-up and its power-down; then idle, clock stopped. A whole
-* read-out frame is not run here: with the sequencer's 1,500 devices a frame
-* at transistor level takes over 30 minutes (doc/failures.md 6.2).
+* with the registers as a frame's end leaves them; a dark window; then idle,
+* clock stopped. A read-out frame or a bias cycle by hold is not run here:
+* the sequencer's 1,500 devices take about 1 s a nanosecond of running clock
+* (doc/failures.md 6.2, 6.6). The analog path's own power-up and power-down
+* after a whole frame is the pd_analog bench's, with the sequencer in d_cosim.
 
 .param vref = 2.0
 .param trst = 50n
@@ -21,9 +21,7 @@
 .param tr   = 200p
 .param vcmd = 3.3
 .param vidle = 0.3
-.param tx1  = 300n
-.param thold_on  = 500n
-.param thold_off = 1.5u
+.param tx1  = 600n
 
 .include benches/clock_cosim.inc
 .include ip/column.spice
@@ -44,7 +42,7 @@ Xclk vddd 0 clk_req clk clock_cosim
 Vrst   rst_s  0 pwl(0 0 {trst} 0 {trst+0.1n} {vddd})
 Rrst   rst_s  rst_n 50
 
-* ---- a dark window, a bias cycle by hold, then idle ----
+* ---- a dark window, then idle ----
 Vdrn  drn_s 0 pwl(0 {vidle}
 + {tx1} {vidle} {tx1+tr} {vcmd} {tx1+tw+1.5n} {vcmd} {tx1+tw+1.5n+tr} {vidle})
 Rdrn  drn_s drn 50
@@ -55,13 +53,11 @@ Ipd0  pd0 0 0
 Ipd1  pd1 0 0
 Vstart start_s 0 0
 Rstart start_s start 50
-Vhold hold_s 0 pwl(0 0 {thold_on} 0 {thold_on+0.1n} {vddd} {thold_off} {vddd} {thold_off+0.1n} 0)
-Rhold hold_s hold 50
+Vhold hold 0 0
+
+.csparam tx1 = {tx1}
 
 .save i(Vvdd) i(Vvdrv) i(Vvddd) i(Vvrst) i(Viref) v(busy) v(clk_req) v(clk) v(ctl0)
-
-.csparam thold_on = {thold_on}
-.csparam thold_off = {thold_off}
 
 * reltol 1e-3, as in seq_leak: with the sequencer's 1,500 devices the run
 * was stopped after 30 minutes at the project's 1e-4 and took 20 minutes at
@@ -70,22 +66,28 @@ Rhold hold_s hold 50
 .option reltol=1e-3
 
 .control
-tran 20p 4u 0 0.5n
-* the bias must have been on under hold and off again before the idle
-* window, and the clock must be stopped through it
-meas tran bias_on max v(ctl0) from=$&thold_on to=$&thold_off
-meas tran tend when v(ctl0)=0.5 fall=1 td=$&thold_off
-meas tran busy_idle max v(busy) from=3u to=4u
-if bias_on < 0.5
-  echo "pd: bias_en never rose under hold"
+tran 20p 2.2u 0 0.5n
+* the arming must have run and ended, and the clock stopped, before the idle
+* window, which must come after the arming (no window while busy), and the
+* bias stays off throughout
+meas tran t_arm  when v(busy)=0.66 rise=1 td=50n
+meas tran t_idle when v(busy)=0.66 fall=1 td=50n
+meas tran bias_max max v(ctl0) from=0 to=2.2u
+meas tran busy_idle max v(busy) from=1.2u to=2.2u
+meas tran clk_req_idle max v(clk_req) from=1.2u to=2.2u
+meas tran clk_idle max v(clk) from=1.2u to=2.2u
+if t_idle > $&tx1
+  echo "pd: the arming had not ended at the window"
+  quit 1
+end
+if bias_max > 0.1
+  echo "pd: bias_en rose"
   quit 1
 end
 if busy_idle > 0.1
   echo "pd: busy is high in the idle window"
   quit 1
 end
-meas tran clk_req_idle max v(clk_req) from=3u to=4u
-meas tran clk_idle max v(clk) from=3u to=4u
 if clk_req_idle > 0.1
   echo "pd: clk_req is high in the idle window"
   quit 1
@@ -94,19 +96,19 @@ if clk_idle > 0.1
   echo "pd: the clock runs in the idle window"
   quit 1
 end
-meas tran i_vdd   avg i(Vvdd)  from=3u to=4u
-meas tran i_vdrv  avg i(Vvdrv) from=3u to=4u
-meas tran i_vddd  avg i(Vvddd) from=3u to=4u
-meas tran i_vrst  avg i(Vvrst) from=3u to=4u
-meas tran i_iref  avg i(Viref) from=3u to=4u
+meas tran i_vdd   avg i(Vvdd)  from=1.2u to=2.2u
+meas tran i_vdrv  avg i(Vvdrv) from=1.2u to=2.2u
+meas tran i_vddd  avg i(Vvddd) from=1.2u to=2.2u
+meas tran i_vrst  avg i(Vvrst) from=1.2u to=2.2u
+meas tran i_iref  avg i(Viref) from=1.2u to=2.2u
 let ipd_vdd_ua  = -1e6 * i_vdd
 let ipd_vdrv_ua = -1e6 * i_vdrv
 let ipd_vddd_ua = -1e6 * i_vddd
 let ipd_vrst_ua = -1e6 * i_vrst
 let iref_asleep_ua = 1e6 * i_iref
 let ipd_ua = ipd_vdd_ua + ipd_vdrv_ua + ipd_vddd_ua + abs(ipd_vrst_ua)
-let tend_us = 1e6 * tend
-echo "bias_off_us = $&tend_us"
+let arm_end_us = 1e6 * t_idle
+echo "arm_end_us = $&arm_end_us"
 echo "ipd_vdd_ua = $&ipd_vdd_ua"
 echo "ipd_vdrv_ua = $&ipd_vdrv_ua"
 echo "ipd_vddd_ua = $&ipd_vddd_ua"

@@ -5,10 +5,9 @@
 * bias count; frame 2 is read after the bias has been held on for 10 us and
 * serves as the settled reference. A first frame after power-up, started from
 * the operating point and not from a power-down, is read and discarded.
-* Each frame is started tstore after its own exposure, so both stores hold
-* for the same time before their read: frame 1 waits powered down, frame 2
-* waits powered down for 0.2 us and then with the bias held on for 10 us.
-* (At ff_3v0_hot neither store moved by 0.01 mV in those 10 us.)
+* Frame 2's store holds 10.2 us longer than frame 1's before its read; at
+* ff_3v0_hot, the leakiest crossing, neither store moved by 0.01 mV in 10 us,
+* powered down or biased (doc/failures.md 1.14).
 
 .param vref = 2.0
 .param trst = 50n
@@ -20,15 +19,14 @@
 .param tpw  = 20p
 .param ted  = 5p
 * tx0: frame 0 (discarded) starts at tx0+tsd. tx1, tx2: the two exposures.
-* Frame 1 starts at tst1 = tx1+tstore; frame 2's exposure comes 1.6 us after
+* Frame 1 starts at tst1 = tx1+tsd; frame 2's exposure comes 1.6 us after
 * that, once frame 1 has ended, and hold rises 0.2 us later.
 .param tx0  = 300n
 .param tsd  = 100n
 .param tpre = 200n
 .param tbias = 10u
-.param tstore = {tpre + tbias}
 .param tx1  = 2000n
-.param tst1 = {tx1 + tstore}
+.param tst1 = {tx1 + tsd}
 .param tx2  = {tst1 + 1600n}
 .param thold = {tx2 + tpre}
 .param tst2 = {thold + tbias}
@@ -42,8 +40,9 @@
 * ---- two exposures at half scale ----
 * Each pulse sits at the centre of the response measured at tt, as in the
 * channel bench. On the response's rising flank the collection moves 2.2 %
-* for 10 ps, and frame 2's exposure, 0.25 us after frame 1's read-out, saw a
-* driver a few ps off frame 1's: 2.5 mV more signal at slow_cold.
+* for 10 ps, and frame 2's exposure, 0.25 us after frame 1's read-out, once
+* read 2.5 mV more signal at slow_cold (doc/failures.md 1.9; the time steps
+* through the pulse, below, may have been that cause too).
 .param tin = 0.97n
 Vdrn  drn_s 0 pwl(0 {vidle}
 + {tx1} {vidle} {tx1+tr} {vcmd} {tx1+tw+1.5n} {vcmd} {tx1+tw+1.5n+tr} {vidle}
@@ -91,7 +90,7 @@ Vbrk  brk 0 pwl(0 0
 Rbrk  brk 0 1k
 
 * ---- frame 1 wakes from power-down; frame 2 after 10 us of held bias ----
-* Both starts come tstore (10.2 us) after their exposure.
+* Frame 1 starts 0.1 us after its exposure, frame 2 10.2 us after its own.
 Vstart start_s 0 pwl(0 0
 + {tx0+tsd} 0 {tx0+tsd+0.1n} {vddd} {tx0+tsd+40n} {vddd} {tx0+tsd+40.1n} 0
 + {tst1} 0 {tst1+0.1n} {vddd} {tst1+40n} {vddd} {tst1+40.1n} 0
