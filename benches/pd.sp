@@ -59,10 +59,12 @@ Vhold hold 0 0
 
 .save i(Vvdd) i(Vvdrv) i(Vvddd) i(Vvrst) i(Viref) v(busy) v(clk_req) v(clk) v(ctl0)
 
-* reltol 1e-3, as in seq_leak: with the sequencer's 1,500 devices the run
-* was stopped after 30 minutes at the project's 1e-4 and took 20 minutes at
-* 1e-3 (fast_hot, 1.80 uA). The idle window is averaged over 1 us with no
-* switching in it.
+* reltol 1e-3, as in seq_leak: with the sequencer's 1,500 devices a 4 us
+* version of this deck was stopped after 30 minutes at the project's 1e-4 and
+* took 20 minutes at 1e-3 (fast_hot, 1.80 uA); this 2.2 us one took 10. The
+* idle window is averaged over 1 us with no switching in it; the current in
+* it moved by 0.1 % between 0.7 and 2.5 us after the last bias cycle of the
+* 4 us version.
 .option reltol=1e-3
 
 .control

@@ -251,7 +251,9 @@ sequencer is the routed netlist of the stock flow, kit standard cells at transis
 clock stopped, so the power-down figure counts it on vddd with the analog pins, vrst, the level
 shifters and the reference generator's output mirror on vdd. The sequencer alone leaks 1.52 uA at
 fast_hot with its clock stopped (seq_leak bench), over the plan's 0.8 uA share: 30 flops at about
-22 nA each are most of it (doc/failures.md 6.4).
+22 nA each are most of it (doc/failures.md 6.4). The pd_analog bench holds the rest of the macro to the plan's
+0.6 uA for everything but the sequencer (driver 0.3, analog 0.2, level shifters 0.1 uA): the same
+power-down after a whole read-out frame, with the sequencer in d_cosim, which draws nothing.
 
 The table below gives the power, power-down and wake-up figures. Active power is averaged over one
 frame from the exposure to the end of the read-out, with every supply pin and vrst counted.

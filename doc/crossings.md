@@ -55,7 +55,7 @@ at each crossing.
 | tt_passives_wcs | 0.008 | 0.003 | 0.771 |
 | tt_passives_bcs | 0.008 | 0.003 | 0.771 |
 
-The ff_3v0_hot wake figure is from the wake bench of commit a0da295 (benches/wake.sp), run on its own at
+The ff_3v0_hot wake figure is from the wake bench of commit e673088 (benches/wake.sp), run on its own at
 that crossing with the settings that sweeps/crossings.sh writes, schematic with pixel2 and
 shdrv_out extracted. The other three crossings' wake figures are from the earlier `make crossings`
 run, made before the clock's restart was counted, and were not run again with this bench; the pd
@@ -63,11 +63,13 @@ figures are from that run too.
 
 Wake-up first never settled at ff_3v0_hot (wake_us 1000), a crossing the wake row does not name (it
 is specified at the slow corners): frame 1 read 1.3 mV more signal than frame 2 in both pixels.
-Frame 2, the reference, then held its store 10 us longer than frame 1. The bench now starts each
-frame 10.2 us after its own exposure, frame 1 waiting powered down, and the difference stayed at
-1.3 mV: neither store moved by 0.01 mV in those 10 us, powered down or biased. The difference was
-made during the 20 ps light pulse, which the simulator integrated over different time steps in the
-two exposures, so exposure 2 left 0.3 % less charge on pd (doc/failures.md 1.14). With the same
-steps through both pulses frame 1 lies within 0.04 mV of frame 2 at ff_3v0_hot, and wake_us is
-0.802 us, the time from start to pixel 0's first valid sample, as at tt, slow_hot and slow_cold with
-the same bench.
+Frame 2, the reference, holds its store 10 us longer than frame 1. A version of the bench that
+started each frame 10.2 us after its own exposure (commit a0da295) left the difference at 1.3 mV:
+neither store moved by 0.01 mV in those 10 us, powered down or biased. The difference was made
+during the 20 ps light pulse, which the simulator integrated over different time steps in the two
+exposures, so exposure 2 left 0.3 % less charge on pd (doc/failures.md 1.14). With the same steps
+through both pulses frame 1 lay within 0.04 mV of frame 2 at ff_3v0_hot in that version. The bench
+now keeps the steps and its first timing (frame 1 started 0.1 us after its exposure, 15.5 us in
+all): wake_us is 0.802 us at ff_3v0_hot, the time from start to pixel 0's first valid sample, as at
+slow_hot and slow_cold (`signoff sim` of the wake bench of commit e673088 on each, schematic with pixel2 and
+shdrv_out extracted; ff_3v0_hot through the configuration that sweeps/crossings.sh writes).

@@ -141,7 +141,11 @@ ahead of the pulse (a first step of 0.5 ps after the rising corner in exposure 1
 exposure 2). The bench now sets a breakpoint every 1 ps through both pulses, which gives them the
 same steps: frame 1 within 0.04 mV of frame 2 at ff_3v0_hot and wake_us 0.802 us. At tt, slow_hot
 and slow_cold wake_us stays 0.802 us (commit a0da295, same extraction), with frame 1 within 0.17, 0.10
-and 0.47 mV of frame 2. The deck now simulates 25.6 us instead of 15.5 us.
+and 0.47 mV of frame 2. That version simulated 25.6 us instead of 15.5 us, and its wake runs took 11
+to 15 minutes in a whole CI run; since the store does not droop, the bench went back to its first
+timing (frame 1 started 0.1 us after its exposure) and keeps the breakpoints: wake_us 0.802 us at
+slow_hot, slow_cold and ff_3v0_hot (`signoff sim` on commit e673088, single runs, 8 to 12 minutes
+with seven runs sharing the machine).
 
 ## 2. Pixel, column and shutter driver
 
@@ -427,14 +431,20 @@ was stopped by signoff after 30 minutes at reltol 1e-4. At reltol 1e-3 it took 2
 1.80 uA (vddd 1.59 uA, of which the sequencer about 1.52 uA). A shorter timeline with a 1 ns print
 step stopped at 151 ns on 'timestep too small' at a photodiode junction while the arming ended,
 so the bench keeps its 20 ps first step and 0.5 ns largest step, and signoff allows it 45 minutes.
+A run with a 2 ns largest step stopped the same way at 111 ns (raw ngspice, fast_hot).
 
 ### 6.6 CI over its 30 minutes
-The first whole CI run with the routed sequencer in pd passed in 2,431 s. Its spec check took
-1,174 s: signoff started the benches in the order of signoff/miyal.toml, so pd, listed ninth,
-started 6.5 minutes in and ran 13 minutes alone at the end. The planted fault on the iref path
-switch then reran pd in a copy for as long again. pd is now listed first, and the fault is aimed at
+The first whole CI run with the routed sequencer in pd (03587b2) passed in 2,431 s. Its spec check
+took 1,174 s and pd ran last in it: signoff starts the runs in the order of the rows that use them,
+the locked rows first, so pd started 6.5 minutes in and ran 13 minutes. The planted fault on the
+iref path switch then reran pd in a copy for as long again (faults 1,099 s). The fault now aims at
 a new row, pd_analog: the same power-down after a whole frame with the sequencer in d_cosim, which
 holds every supply but the sequencer's own to the 0.6 uA the plan gives them (driver 0.3, analog
 0.2, LevelUps 0.1 uA). It runs in 2.3 minutes at fast_hot: 0.276 uA, and 10.3 uA with the fault
-planted (`signoff sim ... pd_analog --corner fast_hot`, on a copy for the fault). The pd row still
-counts the routed sequencer at transistor level.
+planted (`signoff sim ... pd_analog --corner fast_hot`, on a copy for the fault). The next whole run
+(75214d2) passed in 1,630 s, with faults in 175 s; its spec check (1,347 s) ended on pd (909 s) and
+on the wake bench, which then simulated 25.6 us (888 s at slow_cold; 1.14). pd then dropped its
+bias cycle by hold, which pd_analog's whole frame covers with the analog path powered up and down,
+and runs the reset, the arming and 2 us of idle: 1.8006 uA at fast_hot in 606 s (`signoff sim` on
+e673088, seven runs sharing the machine), against 1.8045 uA with the bias cycle. The wake bench went
+back to 15.5 us (624 s at slow_cold in the same conditions).
