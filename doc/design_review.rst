@@ -7,7 +7,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading the requirements and the plan and
 working concrete cases through them, and twice more after the first channel landed: once against
-the landed netlists and benches, with short runs, and once against the revised plan, by hand. Each
+the landed netlists and benches, with short runs, and once against the revised plan, by reading it without runs. Each
 case below held, changed the plan, and has a test or run in the project, or is listed in
 signoff/pending with the rule that the coming work must meet. Results of those runs are in
 doc/review.md.
@@ -214,7 +214,7 @@ asynchronously and the clock stops at its source while the channel is idle.
 4. Review of the revised plan
 -----------------------------
 
-The plan as revised for L1 to L8 was read again by hand. P1 concerns the sequencer's clock request.
+The plan as revised for L1 to L8 was read again, without runs. P1 concerns the sequencer's clock request.
 
 .. list-table::
    :header-rows: 1

@@ -62,7 +62,7 @@ The table below gives each case of the review of the revised plan with its run a
 
 | id | test or run | result |
 |---|---|---|
-| P1 | Logic bench: at every fall of clk_req the outputs must be idle and armed (busy, az, smp, valid low, both prst_n high, both rows selected) and bias_en equal to hold; clk_req must be high at every sampled clock while busy. The clock stops at every frame's end, after reset release and after each hold change. | 0 failures. A copy with clk_req built from busy in place of the run flag (not committed; compiled by hand into the same bench) fails 4 checks: no arming after reset release, clk_req low during reset, no arming after a reset with the clock stopped, and bias_en left unequal to hold when the clock stops. |
+| P1 | Logic bench: at every fall of clk_req the outputs must be idle and armed (busy, az, smp, valid low, both prst_n high, both rows selected) and bias_en equal to hold; clk_req must be high at every sampled clock while busy. The clock stops at every frame's end, after reset release and after each hold change. | 0 failures. A copy with clk_req built from busy in place of the run flag (not committed; compiled on its own into the same bench) fails 4 checks: no arming after reset release, clk_req low during reset, no arming after a reset with the clock stopped, and bias_en left unequal to hold when the clock stops. |
 | P2 | hold bench, as L4. | 0.037 % at tt and 0.088 % at fast_hot (whole run on 8dc9531). |
 | P3 | shutter bench prints the dark store against the well at every corner. | 120 to 196 mV below the well, the least at fast_hot. |
 | P4 | shutter and edges benches print the vdrv droop; the bank was sized from the opening charge measured at fast_hot (25 pC). | 1.72 to 2.56 % (budget 3 %). |
