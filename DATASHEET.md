@@ -356,7 +356,9 @@ signoff/pending lists every row not met, with its figure. In plain terms:
   with it (section 5). Three attempts are recorded (doc/failures.md 6.4); the flops alone leak
   0.67 uA, and only a sequencer core behind a vddd header switch would reach the share.
 - The 0.25 ns stretch window is not reached: G2 does not fall far enough and M2 never opens; the
-  model, with its typical fit, finds no response either (doc/model.md). The stretch gates nothing.
+  model, with its typical fit, finds no response either (doc/model.md). Of three recorded driver
+  attempts the best, not kept, opened M2 for a 46.6 % peak; the pixel switches themselves need
+  about 300 ps (doc/failures.md 2.14). The stretch gates nothing.
 - Light between the window's close and drn's fall leaves 1.3 to 1.5 % of a held-open pixel in the
   store (section 3.1); no row covers that interval.
 - The 20 ps light pulse of the benches leaves a charge that follows ngspice's time steps by about

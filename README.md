@@ -131,7 +131,10 @@ that failed stands in signoff/pending, which `make test` prints after the run.
 signoff/pending lists every row not met, with its figure and reason. The sequencer's share of the
 power-down budget is missed: the routed sequencer leaks 1.52 uA with its clock stopped at fast_hot
 against the plan's 0.8 uA (the whole macro still meets the 2 uA limit). Three attempts are recorded
-in doc/failures.md 6.4; the 30 flops alone leak 0.67 uA. The 0.3 ns stretch window is not reached
+in doc/failures.md 6.4; the 30 flops alone leak 0.67 uA, so only a sequencer core behind a vddd
+header switch, with outputs held at their idle levels, would reach the share, and that is not built.
+The 0.3 ns stretch window is not reached: with this release's driver M2 never opens at 0.25 ns, and
+the best of three recorded attempts, not kept, reached a peak of 46.6 % against 80 %
 (doc/failures.md 2.14). The benches' 20 ps light pulse leaves a charge that follows the simulator's
 time steps by about 0.3 %; only the wake bench forces equal steps through it (doc/failures.md 1.14).
 
