@@ -92,14 +92,18 @@ def extracted_cells(folder):
     return cells
 
 
-def source_text(folder, netlist="schematic"):
-    """Model, schematic or extracted layout, for figures of the run in folder."""
+def source_text(folder, netlist="schematic", command=False):
+    """Model, schematic or extracted layout, for figures of the run in folder.
+    signoff marks both a command bench's figures and a deck's run on a [[cell]]
+    netlist as "configured"; command tells them apart."""
     if netlist == "layout":
         return "extracted layout"
     if netlist == "model":
         return "model"
     if netlist == "configured":
-        return "the bench's own command"
+        if command:
+            return "the bench's own command"
+        return "the configured netlist: the routed sequencer as kit cells (make seqnet)"
     cells = extracted_cells(folder)
     if not cells:
         return "schematic"

@@ -39,13 +39,15 @@ def read_config(path):
     includes = top.get("include", [])
     parts = [load(os.path.join(root, name))
              for name in ([includes] if isinstance(includes, str) else includes)]
-    corners, rows, benches = [], [], []
+    corners, rows, benches, commands = [], [], [], []
     for part in parts + [top]:
         corners += [corner["name"] for corner in part.get("corner", [])]
         rows += part.get("spec", [])
         benches += [bench["name"] for bench in part.get("bench", [])]
+        commands += [bench["name"] for bench in part.get("bench", []) if "command" in bench]
     name = top.get("name", os.path.basename(path)[:-len(".toml")])
-    return {"name": name, "corners": corners, "rows": rows, "benches": benches}
+    return {"name": name, "corners": corners, "rows": rows, "benches": benches,
+            "commands": commands}
 
 
 def configs(folder=SIGNOFF):
@@ -152,8 +154,9 @@ class Runs:
                 corner, _ = corner_of(record["where"], config["corners"])
                 self.values.setdefault(name, {}).setdefault(row["name"], {}) \
                     .setdefault(corner, []).append(record["value"])
+                command = row["figure"].split(".")[0] in config["commands"]
                 self.sources.setdefault(name, {}).setdefault(row["name"], set()) \
-                    .add(source_text(folder, record["netlist"]))
+                    .add(source_text(folder, record["netlist"], command))
                 about = row.get("about", row["name"])
                 if about not in verdicts:
                     raise RunError(f"{folder}: spec/table.md gives no verdict on '{about}'")
@@ -293,7 +296,7 @@ POWER = [
     ("pd", "ipd_vddd_ua", "of it on vddd", "uA", "run.log"),
     ("pd", "ipd_vrst_ua", "of it on vrst", "uA", "run.log"),
     ("pd", "iref_asleep_ua", "current in the iref pin, powered down", "uA", "run.log"),
-    ("seq_leak", "seq_leak_ua", "of vddd, the sequencer alone with its clock stopped", "uA", "run.log"),
+    ("seq_leak", "seq_leak_ua", "of vddd, the sequencer alone with its clock stopped (seq_leak: its routed netlist)", "uA", "run.log"),
     ("pd_analog", "ipd_analog_ua", "every pin but the sequencer's own, after a frame", "uA", "run.log"),
     ("wake", "wake_us", "wake-up to within 1 mV", "us", "post.log"),
 ]

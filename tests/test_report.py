@@ -93,6 +93,18 @@ def test_source_names_the_extracted_cells():
     assert run.source_text(MINI, "layout") == "extracted layout"
 
 
+def test_source_tells_a_command_from_a_configured_netlist():
+    assert run.source_text(MINI, "configured", command=True) == "the bench's own command"
+    assert "routed sequencer" in run.source_text(MINI, "configured", command=False)
+    assert "command" not in run.source_text(MINI, "configured")
+
+
+def test_config_lists_its_command_benches():
+    config = tables.read_config(os.path.join(tables.SIGNOFF, "miyal.toml"))
+    assert "flow" in config["commands"] and "logic" in config["commands"]
+    assert "seq_leak" not in config["commands"] and "seq_leak" in config["benches"]
+
+
 def test_data_sets_leave_samples_out(mini):
     shutil.copytree(mini / "spec" / "shutter" / "tt", mini / "spec" / "shutter" / "tt_sample_1")
     found = run.data_sets([str(mini)], "shutter", "shutter_points.txt")

@@ -47,7 +47,7 @@ line says otherwise.
 
 | id | test or run | result |
 |---|---|---|
-| L1 | pd bench at fast_hot: the generator's output mirror runs from vdd and is counted, and `iref_asleep_ua` prints the current in the iref pin while asleep. Planted fault tests/faults/bias_switch_enable.patch (the path switch on the wrong enable) in signoff/miyal.toml, aimed at the pd_analog row (the same power-down after a frame with the sequencer in d_cosim, 0.6 uA for every supply but the sequencer's). | pd at fast_hot, with the routed sequencer: ipd_ua 1.80 uA (vddd 1.60 uA); iref asleep 20 pA (whole CI run of 03587b2). pd_analog at fast_hot: 0.276 uA (vdd 0.005, vdrv 0.199, vddd 0.067, vrst 0.006 uA), and 10.3 uA with the fault planted, 10.0 uA of it in the iref pin (single runs, `signoff sim`). In the whole CI run of 03587b2 the fault failed pd_current; it now aims at pd_analog, a 2-minute run (doc/failures.md 6.6). |
+| L1 | pd bench at fast_hot: the generator's output mirror runs from vdd and is counted, and `iref_asleep_ua` prints the current in the iref pin while asleep. Planted fault tests/faults/bias_switch_enable.patch (the path switch on the wrong enable) in signoff/miyal.toml, aimed at the pd_analog row (the same power-down after a frame with the sequencer in d_cosim, 0.6 uA for every supply but the sequencer's). | pd at fast_hot, with the routed sequencer: ipd_ua 1.80 uA (vddd 1.60 uA); iref asleep 20 pA (whole CI run of 03587b2). pd_analog at fast_hot: 0.276 uA (vdd 0.005, vdrv 0.199, vddd 0.067, vrst 0.006 uA), and 10.3 uA with the fault planted, 10.0 uA of it in the iref pin (single runs, `signoff sim`). In the whole CI run of 03587b2 the fault failed pd_current; it now aims at pd_analog, a 2-minute run (doc/failures.md 6.6), and fails it in the whole CI run of ceebf47, where pd gives 1.801 uA and pd_analog 0.276 uA at fast_hot. |
 | L2 | pd bench at fast_hot with drn and shut idle at 0.3 V and vdrv at 3.6 V. shdrv_pre alone in raw ngspice at the same corner. | 0.199 uA on vdrv with the commands at 0.3 V (0.008 uA at 0 V): a first-stage NMOS still conducts in subthreshold at 0.3 V, inside the driver's 0.3 uA share. No device conducts while the commands idle at 0 V. |
 | L3 | signoff/core.toml: DRC of the drawn shdrv_out with no decoupling inside; the decap leaf holds every bank in 75 x 75 um plates. vdrv droop printed by the shutter and edges benches. | DRC clean. vdrv droop 2.13 % at tt, 1.72 % slow_hot, 1.75 % slow_cold, 2.56 % fast_hot (budget 3 %). The decap block holds 42 plates, 236,250 um2 of MIM. |
 | L4 | hold bench (row armed_hold) at tt and fast_hot: dark store 1 ms after arming against 2 us after. The shutter bench prints the dark store against the well and pd's lowest level; the cds bench the hold droop. rshunt removed. | armed_hold 0.037 % at tt and 0.088 % at fast_hot (limit 0.1 %, whole run on 8dc9531). MR's pedestal 4.4 mV at tt, 5.5 mV at fast_hot. Dark store below the well by 143, 196, 196 and 120 mV at tt, slow_hot, slow_cold and fast_hot; pd's lowest level 0.36, 0.22, 0.22 and 0.45 V. Hold droop 0.0015 % at fast_hot (budget 0.1 %; 1.26 % before the reset line). doc/failures.md 1.6a and 2.13 give the causes found on the way. |
