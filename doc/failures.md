@@ -423,7 +423,8 @@ stock clock tree): 30 flops 0.67 uA (22 nA each), 125 logic cells 0.64 uA, 14 cl
 The flops alone take 0.67 uA, so no choice of logic reaches 0.8 uA while the sequencer keeps its
 registers powered; the remaining step is a core behind a vddd header switch with isolated outputs,
 not built. The whole macro still meets the 2 uA power-down limit with this sequencer (pd row).
-The row seq_leak records the three attempts as out of reach and stays in signoff/pending.
+The row seq_leak records the three attempts as out of reach (doc/attempts/seq_leak_1.md to
+_3.md) and stays in signoff/pending.
 
 ### 6.5 The pd bench with the routed sequencer
 With the routed sequencer at transistor level inside the whole channel, the pd bench at fast_hot
