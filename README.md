@@ -206,5 +206,5 @@ bench (tb/seq_tb.sv) checks these rules.
 | signoff/ | miyal.toml (the channel), core.toml (the drawn core), locked limits, the pending list |
 | sweeps/ | crossings.sh, the corner crossings run outside CI |
 | tests/ | pytest cases of the measurement code, their inputs, planted faults |
-| doc/ | design review table, review results, failures, crossings, plots and layout picture |
+| doc/ | design review table, review results, failures, crossings, records of the attempts on unmet rows (attempts/), plots and layout picture |
 | DATASHEET.md | the datasheet |
