@@ -11,8 +11,8 @@
 * Sequence: reset and the arming after it, which ends through ARM into IDLE
 * with the registers as a frame's end leaves them; a dark window; then idle,
 * clock stopped. A read-out frame or a bias cycle by hold is not run here:
-* the sequencer's 1,500 devices take about 1 s a nanosecond of running clock
-* (doc/failures.md 6.2, 6.6). The analog path's own power-up and power-down
+* the sequencer's 1,500 devices took 1.4 s a nanosecond of running clock at
+* reltol 1e-4 (doc/failures.md 6.2, 6.6). The analog path's own power-up and power-down
 * after a whole frame is the pd_analog bench's, with the sequencer in d_cosim.
 
 .param vref = 2.0
@@ -61,10 +61,10 @@ Vhold hold 0 0
 
 * reltol 1e-3, as in seq_leak: with the sequencer's 1,500 devices a 4 us
 * version of this deck was stopped after 30 minutes at the project's 1e-4 and
-* took 20 minutes at 1e-3 (fast_hot, 1.80 uA); this 2.2 us one took 10. The
-* idle window is averaged over 1 us with no switching in it; the current in
-* it moved by 0.1 % between 0.7 and 2.5 us after the last bias cycle of the
-* 4 us version.
+* took 20 minutes at 1e-3 (fast_hot, 1.8045 uA); this 2.2 us one took 10
+* (1.8006 uA). The idle window is averaged over 1 us with no switching in it,
+* from 0.6 us after the dark window; in the 4 us version the current moved by
+* 0.1 % between 0.7 and 2.5 us after its last bias cycle.
 .option reltol=1e-3
 
 .control

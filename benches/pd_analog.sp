@@ -6,8 +6,8 @@
 * LevelUps (0.1 uA), IREF and the reset line (0) and the sequencer (0.8 uA).
 * This bench holds everything but the sequencer to its 0.6 uA share, after a
 * whole read-out frame, with the sequencer in d_cosim (which draws nothing),
-* so it runs in minutes where pd, with the routed sequencer at transistor
-* level, runs for about 20. Every other supply pin is counted as in pd: vdd,
+* so it runs in about 2 minutes where pd, with the routed sequencer at
+* transistor level, runs for about 10 (fast_hot, doc/failures.md 6.6). Every other supply pin is counted as in pd: vdd,
 * vdrv, the reset line, and vddd, which here carries the LevelUps alone.
 * Sequence: reset and arming, a dark window, one frame, then idle with the
 * clock stopped; the idle window is averaged over 1 us with no switching.

@@ -129,16 +129,16 @@ before; the amplify loop's own margin went from 106.4 to 102.2 deg at slow_hot a
 
 ### 1.14 Wake-up at ff_3v0_hot
 At the crossing ff, 3.0 V, 85 C (make crossings) wake never settled: frame 1 read 1.3 mV more
-signal than frame 2 in both pixels. Frame 2's store was held 10 us longer than frame 1's, so each
-frame now starts 10.2 us after its own exposure, frame 1 waiting powered down; the difference
-stayed at 1.3 mV. A run with the storage nodes saved (wake, ff_3v0_hot, commit a0da295, schematic with
+signal than frame 2 in both pixels. Frame 2's store was held 10 us longer than frame 1's, so a
+version of the bench (commit a0da295) started each frame 10.2 us after its own exposure, frame 1
+waiting powered down; the difference stayed at 1.3 mV. A run with the storage nodes saved (wake, ff_3v0_hot, commit a0da295, schematic with
 pixel2 and shdrv_out extracted) showed neither store moving by 0.01 mV in 10 us, powered down or
 biased, and equal armed levels; the stored signals differed by 1.24 mV from the light pulse on. G2's
 edges in the two exposures lay within 0.1 ps of each other, but pd fell 0.3 % further in exposure
 1 during the 20 ps pulse. ngspice integrates the pulse over a few time steps and, after each of its
 corners, starts again with a tenth of the step before, so the charge left on pd followed the steps
 ahead of the pulse (a first step of 0.5 ps after the rising corner in exposure 1, 0.2 ps in
-exposure 2). The bench now sets a breakpoint every 1 ps through both pulses, which gives them the
+exposure 2). The bench sets a breakpoint every 1 ps through both pulses, which gives them the
 same steps: frame 1 within 0.04 mV of frame 2 at ff_3v0_hot and wake_us 0.802 us. At tt, slow_hot
 and slow_cold wake_us stays 0.802 us (commit a0da295, same extraction), with frame 1 within 0.17, 0.10
 and 0.47 mV of frame 2. That version simulated 25.6 us instead of 15.5 us, and its wake runs took 11

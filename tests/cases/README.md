@@ -1,0 +1,9 @@
+# Test inputs
+
+Inputs written for the pytest cases in tests/, each small enough to read, with the answer its test
+expects stated beside the test. None is simulator or flow output: the `model_noise*.raw` files are
+typed in ngspice's ASCII raw format (a five-point `.noise` spectrum, "Date: test") so that
+model/fit.py's reader and its noise grouping have a known answer (tests/test_model.py: ota
+20 nV/rtHz and bias 10 nV/rtHz, flat from 0.5 to 8 MHz), and their variants are garbled, short,
+negative, swapped or carry an unknown device on purpose. tests/fixtures would hold files taken from
+elsewhere; there are none.
