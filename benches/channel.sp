@@ -31,6 +31,7 @@
 .include ip/column.spice
 .include ip/channel.spice
 .include benches/channel_env.inc
+.include benches/light.inc
 
 * ---- shutter commands, 3.3 V through 50 ohm ----
 Vdrn  drn_s 0 pwl(0 {vidle}
@@ -51,12 +52,10 @@ Rshut shut_s shut 50
 * from the frame's drn command.
 .param tin = 0.97n
 .param tout = 4.32n
-Ipd0 pd0 0 pwl(0 0
-+ {tx2+tin} 0 {tx2+tin+ted} {ipk} {tx2+tin+tpw} {ipk} {tx2+tin+tpw+ted} 0
-+ {tx3+tout} 0 {tx3+tout+ted} {ipk} {tx3+tout+tpw} {ipk} {tx3+tout+tpw+ted} 0)
-Ipd1 pd1 0 pwl(0 0
-+ {tx2+tout} 0 {tx2+tout+ted} {ipk} {tx2+tout+tpw} {ipk} {tx2+tout+tpw+ted} 0
-+ {tx3+tin} 0 {tx3+tin+ted} {ipk} {tx3+tin+tpw} {ipk} {tx3+tin+tpw+ted} 0)
+Xlight0a pd0 light t0={tx2+tin}  ipk={ipk} ted={ted} tpw={tpw}
+Xlight0b pd0 light t0={tx3+tout} ipk={ipk} ted={ted} tpw={tpw}
+Xlight1a pd1 light t0={tx2+tout} ipk={ipk} ted={ted} tpw={tpw}
+Xlight1b pd1 light t0={tx3+tin}  ipk={ipk} ted={ted} tpw={tpw}
 
 * ---- start after each exposure; hold low ----
 Vstart start_s 0 pwl(0 0

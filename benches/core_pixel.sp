@@ -28,8 +28,9 @@ RCOL   col_s  col 100k
 XDUT vdd vrst 0 g1 g2 prst0_n prst1_n rsel_n rsel_n col pd0 pd1 pixel2
 
 * ---- light -------------------------------------------------------------------
-ILIGHT0 pd0 0 pulse(0 {ipk} 3n 2p 2p 18p)
-ILIGHT1 pd1 0 pulse(0 {ipk} 5n 2p 2p 18p)
+.include benches/light.inc
+XLIGHT0 pd0 light t0=3n ipk={ipk} ted=2p tpw=20p
+XLIGHT1 pd1 light t0=5n ipk={ipk} ted=2p tpw=20p
 
 .save v(xdut.sn0) v(xdut.sn1) v(pd0) v(pd1)
 

@@ -26,6 +26,7 @@
 .include ip/column.spice
 .include ip/channel.spice
 .include benches/channel_env.inc
+.include benches/light.inc
 
 * ---- shutter commands, 3.3 V through 50 ohm ----
 * Frames 0, 1 and 3 open a dark window before their start; frame 2 opens its
@@ -47,10 +48,8 @@ Rshut shut_s shut 50
 * ---- light: mid-window on both pixels in frame 2's read-out window ----
 * 182 fC in 20 ps, a 0.9 V drop of a held-open pixel at tt.
 .param tin = 0.97n
-Ipd0 pd0 0 pwl(0 0
-+ {tx2+tooo+tin} 0 {tx2+tooo+tin+ted} {ipk} {tx2+tooo+tin+tpw} {ipk} {tx2+tooo+tin+tpw+ted} 0)
-Ipd1 pd1 0 pwl(0 0
-+ {tx2+tooo+tin} 0 {tx2+tooo+tin+ted} {ipk} {tx2+tooo+tin+tpw} {ipk} {tx2+tooo+tin+tpw+ted} 0)
+Xlight0 pd0 light t0={tx2+tooo+tin} ipk={ipk} ted={ted} tpw={tpw}
+Xlight1 pd1 light t0={tx2+tooo+tin} ipk={ipk} ted={ted} tpw={tpw}
 
 * ---- start after frames 0, 1 and 3's windows, and at frame 2's own time ----
 Vstart start_s 0 pwl(0 0

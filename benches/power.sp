@@ -18,6 +18,7 @@
 .include ip/column.spice
 .include ip/channel.spice
 .include benches/channel_env.inc
+.include benches/light.inc
 
 * ---- one frame with mid-window light on both pixels ----
 .param tin = {tr/2 + tw/2}
@@ -27,8 +28,8 @@ Rdrn  drn_s drn 50
 Vshut shut_s 0 pwl(0 {vidle}
 + {tx1+tw} {vidle} {tx1+tw+tr} {vcmd} {tx1+tw+2.5n} {vcmd} {tx1+tw+2.5n+tr} {vidle})
 Rshut shut_s shut 50
-Ipd0  pd0 0 pwl(0 0 {tx1+tin} 0 {tx1+tin+ted} {ipk} {tx1+tin+tpw} {ipk} {tx1+tin+tpw+ted} 0)
-Ipd1  pd1 0 pwl(0 0 {tx1+tin} 0 {tx1+tin+ted} {ipk} {tx1+tin+tpw} {ipk} {tx1+tin+tpw+ted} 0)
+Xlight0 pd0 light t0={tx1+tin} ipk={ipk} ted={ted} tpw={tpw}
+Xlight1 pd1 light t0={tx1+tin} ipk={ipk} ted={ted} tpw={tpw}
 Vstart start_s 0 pwl(0 0 {tx1+tsd} 0 {tx1+tsd+0.1n} {vddd} {tx1+tsd+40n} {vddd} {tx1+tsd+40.1n} 0)
 Rstart start_s start 50
 Vhold hold 0 0

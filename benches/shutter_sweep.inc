@@ -15,6 +15,7 @@
 
 .include ip/column.spice
 .include ip/decap.spice
+.include benches/light.inc
 
 * ---- frame -------------------------------------------------------------------
 .param tedge  = 200p        $ command edges
@@ -63,8 +64,8 @@ XDEC  vdrv vdd vrst 0 decap
 XCOL  vdd vrst 0 g1 g2 prst_n prst_n rsel_n rsel_n col pd0 pd1 column
 
 * ---- light pulses into both live photodiodes ---------------------------------
-ILIGHT0 pd0 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
-ILIGHT1 pd1 0 pulse(0 {ipeak} {topen+tp} 2p 2p 18p)
+XLIGHT0 pd0 light t0={topen+tp} ipk={ipeak} ted=2p tpw=20p
+XLIGHT1 pd1 light t0={topen+tp} ipk={ipeak} ted=2p tpw=20p
 
 * ---- switch threshold reference ----------------------------------------------
 * A copy of M1 at 100 nA x W/L, source on the reset line; its gate is the level

@@ -36,13 +36,15 @@
 .include ip/column.spice
 .include ip/channel.spice
 .include benches/channel_env.inc
+.include benches/light.inc
 
 * ---- two exposures at half scale ----
 * Each pulse sits at the centre of the response measured at tt, as in the
 * channel bench. On the response's rising flank the collection moves 2.2 %
 * for 10 ps, and frame 2's exposure, 0.25 us after frame 1's read-out, once
 * read 2.5 mV more signal at slow_cold (doc/failures.md 1.9; the time steps
-* through the pulse, below, may have been that cause too).
+* through the pulse, now fixed by benches/light.inc, may have been that cause
+* too).
 .param tin = 0.97n
 Vdrn  drn_s 0 pwl(0 {vidle}
 + {tx1} {vidle} {tx1+tr} {vcmd} {tx1+tw+1.5n} {vcmd} {tx1+tw+1.5n+tr} {vidle}
@@ -52,42 +54,10 @@ Vshut shut_s 0 pwl(0 {vidle}
 + {tx1+tw} {vidle} {tx1+tw+tr} {vcmd} {tx1+tw+2.5n} {vcmd} {tx1+tw+2.5n+tr} {vidle}
 + {tx2+tw} {vidle} {tx2+tw+tr} {vcmd} {tx2+tw+2.5n} {vcmd} {tx2+tw+2.5n+tr} {vidle})
 Rshut shut_s shut 50
-Ipd0  pd0 0 pwl(0 0
-+ {tx1+tin} 0 {tx1+tin+ted} {ipk} {tx1+tin+tpw} {ipk} {tx1+tin+tpw+ted} 0
-+ {tx2+tin} 0 {tx2+tin+ted} {ipk} {tx2+tin+tpw} {ipk} {tx2+tin+tpw+ted} 0)
-Ipd1  pd1 0 pwl(0 0
-+ {tx1+tin} 0 {tx1+tin+ted} {ipk} {tx1+tin+tpw} {ipk} {tx1+tin+tpw+ted} 0
-+ {tx2+tin} 0 {tx2+tin+ted} {ipk} {tx2+tin+tpw} {ipk} {tx2+tin+tpw+ted} 0)
-
-* ---- time steps through the light pulses ----
-* The 20 ps pulse is integrated over a few time steps, and the charge it
-* leaves on pd depends on those steps. After each corner ngspice starts again
-* with a tenth of the shorter of the last step and the gap to the next corner,
-* so the steps through a pulse followed from the steps before it: at
-* ff_3v0_hot exposure 2 put 0.3 % less charge on pd than exposure 1 from the
-* same light, and frame 1 read 1.3 mV more signal than frame 2. A corner
-* every 1 ps, from 3 ps before each pulse to 3 ps after it, sets the same
-* short steps through both exposures. The source only sets breakpoints; its
-* node drives nothing.
-.param tb0 = {tin - 3p}
-Vbrk  brk 0 pwl(0 0
-+ {tx1+tb0+0p} 0 {tx1+tb0+1p} 1 {tx1+tb0+2p} 0 {tx1+tb0+3p} 1
-+ {tx1+tb0+4p} 0 {tx1+tb0+5p} 1 {tx1+tb0+6p} 0 {tx1+tb0+7p} 1
-+ {tx1+tb0+8p} 0 {tx1+tb0+9p} 1 {tx1+tb0+10p} 0 {tx1+tb0+11p} 1
-+ {tx1+tb0+12p} 0 {tx1+tb0+13p} 1 {tx1+tb0+14p} 0 {tx1+tb0+15p} 1
-+ {tx1+tb0+16p} 0 {tx1+tb0+17p} 1 {tx1+tb0+18p} 0 {tx1+tb0+19p} 1
-+ {tx1+tb0+20p} 0 {tx1+tb0+21p} 1 {tx1+tb0+22p} 0 {tx1+tb0+23p} 1
-+ {tx1+tb0+24p} 0 {tx1+tb0+25p} 1 {tx1+tb0+26p} 0 {tx1+tb0+27p} 1
-+ {tx1+tb0+28p} 0 {tx1+tb0+29p} 1 {tx1+tb0+30p} 0 {tx1+tb0+31p} 1
-+ {tx2+tb0+0p} 0 {tx2+tb0+1p} 1 {tx2+tb0+2p} 0 {tx2+tb0+3p} 1
-+ {tx2+tb0+4p} 0 {tx2+tb0+5p} 1 {tx2+tb0+6p} 0 {tx2+tb0+7p} 1
-+ {tx2+tb0+8p} 0 {tx2+tb0+9p} 1 {tx2+tb0+10p} 0 {tx2+tb0+11p} 1
-+ {tx2+tb0+12p} 0 {tx2+tb0+13p} 1 {tx2+tb0+14p} 0 {tx2+tb0+15p} 1
-+ {tx2+tb0+16p} 0 {tx2+tb0+17p} 1 {tx2+tb0+18p} 0 {tx2+tb0+19p} 1
-+ {tx2+tb0+20p} 0 {tx2+tb0+21p} 1 {tx2+tb0+22p} 0 {tx2+tb0+23p} 1
-+ {tx2+tb0+24p} 0 {tx2+tb0+25p} 1 {tx2+tb0+26p} 0 {tx2+tb0+27p} 1
-+ {tx2+tb0+28p} 0 {tx2+tb0+29p} 1 {tx2+tb0+30p} 0 {tx2+tb0+31p} 1)
-Rbrk  brk 0 1k
+Xlight0a pd0 light t0={tx1+tin} ipk={ipk} ted={ted} tpw={tpw}
+Xlight0b pd0 light t0={tx2+tin} ipk={ipk} ted={ted} tpw={tpw}
+Xlight1a pd1 light t0={tx1+tin} ipk={ipk} ted={ted} tpw={tpw}
+Xlight1b pd1 light t0={tx2+tin} ipk={ipk} ted={ted} tpw={tpw}
 
 * ---- frame 1 wakes from power-down; frame 2 after 10 us of held bias ----
 * Frame 1 starts 0.1 us after its exposure, frame 2 10.2 us after its own.
