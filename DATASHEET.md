@@ -370,6 +370,3 @@ signoff/pending lists every row not met, with its figure. In plain terms:
   about 300 ps (doc/failures.md 2.14). The stretch gates nothing.
 - Light between the window's close and drn's fall leaves 1.3 to 1.5 % of a held-open pixel in the
   store (section 3.1); no row covers that interval.
-- The 20 ps light pulse of the benches leaves a charge that follows ngspice's time steps by about
-  0.3 % (doc/failures.md 1.14). The wake bench forces equal steps through its pulses; the shutter,
-  pair, channel and ghost benches do not, and were not checked for it.

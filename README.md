@@ -141,8 +141,7 @@ in doc/failures.md 6.4; the 30 flops alone leak 0.67 uA, so only a sequencer cor
 header switch, with outputs held at their idle levels, would reach the share, and that is not built.
 The 0.3 ns stretch window is not reached: with this release's driver M2 never opens at 0.25 ns, and
 the best of three recorded attempts, not kept, reached a peak of 46.6 % against 80 %
-(doc/failures.md 2.14). The benches' 20 ps light pulse leaves a charge that follows the simulator's
-time steps by about 0.3 %; only the wake bench forces equal steps through it (doc/failures.md 1.14).
+(doc/failures.md 2.14).
 
 ## 6. Ports
 

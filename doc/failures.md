@@ -127,7 +127,7 @@ both loops, at 1.9995 to 1.9998 V (the bench prints out_az_v and out_amp_v). pm_
 before; the amplify loop's own margin went from 106.4 to 102.2 deg at slow_hot and from 102.4 to
 100.7 deg at slow_cold.
 
-### 1.14 Wake-up at ff_3v0_hot
+### 1.14 Wake-up at ff_3v0_hot, and the light pulse's time steps
 At the crossing ff, 3.0 V, 85 C (make crossings) wake never settled: frame 1 read 1.3 mV more
 signal than frame 2 in both pixels. Frame 2's store was held 10 us longer than frame 1's, so a
 version of the bench (commit a0da295) started each frame 10.2 us after its own exposure, frame 1
@@ -146,6 +146,35 @@ to 15 minutes in a whole CI run; since the store does not droop, the bench went 
 timing (frame 1 started 0.1 us after its exposure) and keeps the breakpoints: wake_us 0.802 us at
 slow_hot, slow_cold and ff_3v0_hot (`signoff sim` on commit e673088, single runs, 8 to 12 minutes
 with seven runs sharing the machine).
+
+The shutter, shutter_fast, shutter_leak, pair, edges, channel, ghost, power and core_pixel benches
+drove the same pulse with their own steps. A copy of the shutter bench's deck at tt (extracted core,
+commit 69086fe), cut to the held-open run and five sweep points, measured how far that moved the
+store: the held-open pixel read 2.14414 V with the bench's steps, 2.14309 V with steps of at most
+0.1 ps throughout, and 2.14302 V with a breakpoint every 1 ps through the pulse. The bench's own
+steps put 1.1 mV of the 0.9 V drop (0.12 %) into the store that the light did not give it, and the
+sweep point 650 ps after the opening read 0.9 mV off in the same way, while the 1 ps breakpoints
+stayed within 0.07 mV of the fine run. benches/light.inc now holds the pulse with its breakpoints,
+and every bench with a light pulse uses it, wake included. The figures moved little (`signoff sim`
+of each bench on commit de2797d, schematic with pixel2 and shdrv_out extracted, against the whole CI
+run of ceebf47; core_pixel's figure is of the extracted pixel2 alone):
+
+| bench, corner | figure | bench's own steps | 1 ps breakpoints |
+|---|---|---|---|
+| shutter, tt | FWHM, peak | 0.7563 ns, 100.26 % | 0.7560 ns, 100.13 % |
+| shutter, fast_hot | FWHM, peak | 0.7409 ns, 102.8 % | 0.7408 ns, 102.82 % |
+| shutter_fast, tt | peak at 0.25 ns | 0 % | 0 % |
+| shutter_leak, tt | before, after | 0.006686 %, 0.01003 % | 0.006686 %, 0.01003 % |
+| pair, tt, 3 samples | match | 0.1446 to 0.7757 % | 0.1450 to 0.7742 % |
+| edges, tt | delay difference, lag | 6.574 ps, 20.88 ps | 6.570 ps, 20.88 ps |
+| channel, tt | reject, smaller signal, match | 0.2089 %, 799.7 mV, 0.0191 % | 0.2090 %, 799.7 mV, 0.0195 % |
+| channel, fast_hot | reject, smaller signal, match | 0.2203 %, 972.9 mV, 0.0502 % | 0.2203 %, 972.8 mV, 0.0425 % |
+| power, tt | active power | 0.6577 mW | 0.6577 mW |
+| core_pixel, tt | held-open swing | 870.3 mV | 869.6 mV |
+| wake, slow_hot | wake_us | 0.8021 us | 0.8021 us |
+| ghost, tt | spoiled frame; next dark frame | +653.2, -783.4 mV; -0.003 mV | +653.2, -783.4 mV; -0.003 mV |
+
+The peak above 100 % at fast_hot is therefore not the pulse's time steps.
 
 ## 2. Pixel, column and shutter driver
 
