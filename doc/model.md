@@ -162,11 +162,11 @@ applied: fit_err_pct = 25.86 %, over the 1 % limit, so the model_fit row fails.
 `make model-long` on commit 35f6547 (build/model_long.txt). These figures come from the model, with
 its typical defaults, not from transistors:
 
-| record | model | transistors (README, tt) |
+| record | model | transistors (whole CI run of 7a629c0, tt) |
 |---|---|---|
 | INL over 0.9 V, 91 levels, endpoint line | 0.203 % of the output span (0.960 V) | 0.222 % (11 levels, cds bench) |
 | shutter at the 0.25 ns command window | no response: peak 0 %, no FWHM | no response: peak 0 %, no FWHM |
-| shutter at the 0.7 ns command window | FWHM 0.734 ns, peak 99.9 % | FWHM 0.756 ns, peak 100.3 % |
+| shutter at the 0.7 ns command window | FWHM 0.734 ns, peak 99.9 % | FWHM 0.756 ns, peak 100.1 % |
 
 The shutter sweep moves a 20 ps pulse in 5 ps steps from 1 ns before drn's rise to 1.5 ns after it,
 reads the storage node as the shutter bench does, and takes FWHM and peak with meas/shutter.py. With
