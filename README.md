@@ -88,8 +88,8 @@ Configuration signoff/miyal.toml:
 
 The pixel pair's nominal match is 0.0 because the drawn pair is a mirror image and extracts
 symmetrically; the mismatch samples carry the difference. In the whole CI run of 7a629c0 (26.6
-minutes on 8 cores for `.ci/run`, build included), signoff/core.toml passes the drawn core, DRC clean and LVS matched, with the
-held-open swing and G-line rise above. All four planted faults are caught in that run: the iref
+minutes on 8 cores for `.ci/run`, build included), signoff/core.toml passes the drawn core, DRC
+clean and LVS matched, with the held-open swing and G-line rise above. All four planted faults are caught in that run: the iref
 path switch on the wrong enable fails pd_analog, Cs drawn at Cf's size fails model_fit, auto-zero
 released a clock late fails the logic bench, and a missing storage-node via fails LVS.
 pixel2 measures 24.0 x 30.1 um and shdrv_out 93.7 x 31.1 um. One column carries about 0.25 mm2 of

@@ -152,8 +152,8 @@ drove the same pulse with their own steps. A copy of the shutter bench's deck at
 commit 69086fe), cut to the held-open run and five sweep points, measured how far that moved the
 store: the held-open pixel read 2.14414 V with the bench's steps, 2.14309 V with steps of at most
 0.1 ps throughout, and 2.14302 V with a breakpoint every 1 ps through the pulse. The bench's own
-steps put 1.1 mV of the 0.9 V drop (0.12 %) into the store that the light did not give it, and the
-sweep point 650 ps after the opening read 0.9 mV off in the same way, while the 1 ps breakpoints
+steps left 1.1 mV (0.12 %) of the 0.9 V drop out of the store, and the sweep point 650 ps after the
+opening read 0.9 mV short in the same way, while the 1 ps breakpoints
 stayed within 0.07 mV of the fine run. benches/light.inc now holds the pulse with its breakpoints,
 and every bench with a light pulse uses it, wake included. The figures moved little (`signoff sim`
 of each bench on commit de2797d, schematic with pixel2 and shdrv_out extracted, against the whole CI
@@ -161,7 +161,7 @@ run of ceebf47; core_pixel's figure is of the extracted pixel2 alone):
 
 | bench, corner | figure | bench's own steps | 1 ps breakpoints |
 |---|---|---|---|
-| shutter, tt | FWHM, peak | 0.7563 ns, 100.26 % | 0.7560 ns, 100.13 % |
+| shutter, tt | FWHM, peak | 0.7563 ns, 100.3 % | 0.7560 ns, 100.1 % |
 | shutter, fast_hot | FWHM, peak | 0.7409 ns, 102.8 % | 0.7408 ns, 102.82 % |
 | shutter_fast, tt | peak at 0.25 ns | 0 % | 0 % |
 | shutter_leak, tt | before, after | 0.006686 %, 0.01003 % | 0.006686 %, 0.01003 % |
