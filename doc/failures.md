@@ -153,9 +153,8 @@ commit 69086fe), cut to the held-open run and five sweep points, measured how fa
 store: the held-open pixel read 2.14414 V with the bench's steps, 2.14309 V with steps of at most
 0.1 ps throughout, and 2.14302 V with a breakpoint every 1 ps through the pulse. The bench's own
 steps left 1.1 mV (0.12 %) of the 0.9 V drop out of the store, and the sweep point 650 ps after the
-opening read 0.9 mV short in the same way, while the 1 ps breakpoints
-stayed within 0.07 mV of the fine run. benches/light.inc now holds the pulse with its breakpoints,
-and every bench with a light pulse uses it, wake included. The figures moved little (`signoff sim`
+opening read 0.9 mV short in the same way, while the 1 ps breakpoints stayed within 0.07 mV of
+the fine run. benches/light.inc now holds the pulse with its breakpoints, and every bench with a light pulse uses it, wake included. The figures moved little (`signoff sim`
 of each bench on commit de2797d, schematic with pixel2 and shdrv_out extracted, against the whole CI
 run of ceebf47; core_pixel's figure is of the extracted pixel2 alone):
 
