@@ -60,8 +60,16 @@ $(BUILD)/seq/seq.sp: $(BUILD)/flow/figures.txt flow/seqnet.py
 	$(PYTHON) flow/seqnet.py $(BUILD)/flow $@
 
 # ---- reset test: prints unknown_outputs ----
+# A bench run fails when its figure is missing or not zero; the figure is
+# printed either way.
+define vvpcheck
+	@vvp -n $(1) > $(1).out; status=$$?; cat $(1).out; [ $$status -eq 0 ] || exit $$status; \
+	awk '$$1 == "$(2)" && $$2 == "=" { seen = 1; bad = ($$3 != "0") } END { exit !(seen && !bad) }' \
+	    $(1).out || { echo "$(1): $(2) missing or not 0" >&2; exit 1; }
+endef
+
 reset-test: $(BUILD)/tb/seq_reset.vvp
-	vvp -n $<
+	$(call vvpcheck,$<,unknown_outputs)
 
 $(BUILD)/tb/seq_reset.vvp: rtl/seq.sv tb/seq_reset_tb.sv
 	$(call ivcompile,$@,$^)
@@ -69,7 +77,7 @@ $(BUILD)/tb/seq_reset.vvp: rtl/seq.sv tb/seq_reset_tb.sv
 # ---- logic bench: reset test, then the self-checking bench around the model ----
 # Prints unknown_outputs and failures, the logic bench's figures.
 logic: reset-test $(BUILD)/tb/seq_tb.vvp
-	vvp -n $(BUILD)/tb/seq_tb.vvp
+	$(call vvpcheck,$(BUILD)/tb/seq_tb.vvp,failures)
 
 $(BUILD)/tb/seq_tb.vvp: tb/seq_tb.sv benches/seq_bench.sv benches/clock_source.sv rtl/seq.sv model/miyal.sv
 	$(call ivcompile,$@,$^)

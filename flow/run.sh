@@ -17,6 +17,8 @@
 #                   local rules. The global density and 800 x 800 um coverage
 #                   rules are chip-level, met by the chip's fill, and printed
 #                   as a note but not counted.
+#   gate_enable_async  clock gates whose enable is not a flop of their own
+#                   clock (flow/gate_check.py on the routed netlist)
 # Exits non-zero if the flow fails, a report is missing or a figure is unread.
 set -euo pipefail
 
@@ -114,3 +116,8 @@ lines = [
 open(f"{run}/figures.txt", "w").write("\n".join(lines) + "\n")
 print("\n".join(lines))
 EOF
+
+# ---- clock gate's enable: a flop of the gate's own clock ----------------------------
+python3 "$root/flow/gate_check.py" "$res/6_final.v" "$lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
+    | tee -a "$run/figures.txt"
+[ "${PIPESTATUS[0]}" -eq 0 ] || { echo "flow: the clock-gate check failed" >&2; exit 1; }

@@ -241,8 +241,25 @@ module seq_tb;
     #33;
     rst_n = 1'b1;
 
-    // Reset release arms both pixels, then the clock stops.
+    // Reset release arms both pixels, then the clock stops. The release
+    // passes two synchroniser flops, so the storage resets open at the sixth
+    // clock edge after rst_n rises: two to synchronise, three of ARM and the
+    // edge that leaves it.
     case_name = "reset release";
+    begin
+      int edges;
+      edges = 0;
+      fork : count_edges
+        forever @(posedge clk) edges++;
+        begin
+          wait (prst_n === 2'b11);
+          disable count_edges;
+        end
+      join
+      if (edges != 6)
+        fail($sformatf("storage resets opened at clock edge %0d after reset release, not 6",
+                       edges));
+    end
     wait_idle();
     if (runs_seen != 1) fail("the arming after reset release was not seen");
 
@@ -296,6 +313,24 @@ module seq_tb;
       join
       wait_idle(4000);
       expect_frames(n0, (c == 0) ? 1 : 2, "start during busy");
+    end
+
+    // The first clock period of a frame ends at the next clock edge: an edge
+    // 1 ns before it is ignored, an edge 1 ns after it is queued.
+    for (int late = 0; late < 2; late++) begin
+      case_name = late ? "start just after a frame's first clock period"
+                       : "start late in a frame's first clock period";
+      n0 = frames_seen;
+      fork
+        pulse_start();
+        begin
+          @(posedge busy);             // at the edge that takes the start
+          #(late ? PERIOD_NS + 1.0 : PERIOD_NS - 1.0);
+          pulse_start(5.0);
+        end
+      join
+      wait_idle(4000);
+      expect_frames(n0, late ? 2 : 1, "start 1 ns from the end of the first clock period");
     end
 
     // A start across reset release: an edge while rst_n is low is ignored;

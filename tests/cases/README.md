@@ -5,5 +5,7 @@ expects stated beside the test. None is simulator or flow output: the `model_noi
 typed in ngspice's ASCII raw format (a five-point `.noise` spectrum, "Date: test") so that
 model/fit.py's reader and its noise grouping have a known answer (tests/test_model.py: ota
 20 nV/rtHz and bias 10 nV/rtHz, flat from 0.5 to 8 MHz), and their variants are garbled, short,
-negative, swapped or carry an unknown device on purpose. tests/fixtures would hold files taken from
+negative, swapped or carry an unknown device on purpose. The `gate_*` files are typed Verilog
+netlists and a five-cell Liberty file in the kit's form, for flow/gate_check.py
+(tests/test_gate_check.py states each answer). tests/fixtures would hold files taken from
 elsewhere; there are none.
