@@ -18,7 +18,8 @@
 .param ipk  = 4.55m
 .param tpw  = 20p
 .param ted  = 5p
-* tx0: frame 0 (discarded) starts at tx0+tsd. tx1, tx2: the two exposures.
+* tx0: the dark window; frame 0 (discarded) starts at tx0+tsd. tx1, tx2: the
+* two exposures.
 * Frame 1 starts at tst1 = tx1+tsd; frame 2's exposure comes 1.6 us after
 * that, once frame 1 has ended, and hold rises 0.2 us later.
 .param tx0  = 300n
@@ -38,19 +39,20 @@
 .include benches/channel_env.inc
 .include benches/light.inc
 
-* ---- two exposures at half scale ----
-* Each pulse sits at the centre of the response measured at tt, as in the
-* channel bench. On the response's rising flank the collection moves 2.2 %
-* for 10 ps, and frame 2's exposure, 0.25 us after frame 1's read-out, once
-* read 2.5 mV more signal at slow_cold (doc/failures.md 1.9; the time steps
-* through the pulse, now fixed by benches/light.inc, may have been that cause
-* too).
-.param tin = 0.97n
+* ---- a dark window, then two exposures at half scale ----
+* Each pulse sits at the peak of the shutter response, 0.6 to 0.8 ns after
+* the command at every corner, where the store hardly moves with the edges'
+* timing. The driver's first edges after the operating point come about 2 ps
+* later than the next ones, so a dark window before frame 0 gives both
+* exposures the same history (doc/failures.md 1.15).
+.param tin = 0.7n
 Vdrn  drn_s 0 pwl(0 {vidle}
++ {tx0} {vidle} {tx0+tr} {vcmd} {tx0+tw+1.5n} {vcmd} {tx0+tw+1.5n+tr} {vidle}
 + {tx1} {vidle} {tx1+tr} {vcmd} {tx1+tw+1.5n} {vcmd} {tx1+tw+1.5n+tr} {vidle}
 + {tx2} {vidle} {tx2+tr} {vcmd} {tx2+tw+1.5n} {vcmd} {tx2+tw+1.5n+tr} {vidle})
 Rdrn  drn_s drn 50
 Vshut shut_s 0 pwl(0 {vidle}
++ {tx0+tw} {vidle} {tx0+tw+tr} {vcmd} {tx0+tw+2.5n} {vcmd} {tx0+tw+2.5n+tr} {vidle}
 + {tx1+tw} {vidle} {tx1+tw+tr} {vcmd} {tx1+tw+2.5n} {vcmd} {tx1+tw+2.5n+tr} {vidle}
 + {tx2+tw} {vidle} {tx2+tw+tr} {vcmd} {tx2+tw+2.5n} {vcmd} {tx2+tw+2.5n+tr} {vidle})
 Rshut shut_s shut 50
@@ -69,13 +71,31 @@ Rstart start_s start 50
 Vhold  hold_s 0 pwl(0 0 {thold} 0 {thold+0.1n} {vddd})
 Rhold  hold_s hold 50
 
-.save v(out) v(valid) v(start)
+.save v(out) v(valid) v(start) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc)
 
 .csparam tstop = {tstop}
+.csparam tbias_on = {tx0+tsd}
 
 .control
 set num_threads=1
 tran 20p $&tstop 0 0.5n
 wrdata wake.dat v(start) v(valid) v(out)
+
+* bias lines' lowest level from the first turn-on
+meas tran vbn_low  min v(xdut.vbn)  from=$&tbias_on to=$&tstop
+meas tran vbnc_low min v(xdut.vbnc) from=$&tbias_on to=$&tstop
+meas tran vbp_low  min v(xdut.vbp)  from=$&tbias_on to=$&tstop
+meas tran vbpc_low min v(xdut.vbpc) from=$&tbias_on to=$&tstop
+let bias_low = vbn_low
+if vbnc_low < bias_low
+  let bias_low = vbnc_low
+end
+if vbp_low < bias_low
+  let bias_low = vbp_low
+end
+if vbpc_low < bias_low
+  let bias_low = vbpc_low
+end
+echo "bias_low_v = $&bias_low"
 .endc
 .end

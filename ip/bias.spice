@@ -56,7 +56,7 @@ XMN0   n0    vbn   vss   vss  sg13_hv_nmos w=2.5u  l=1u   ng=1      $ sink unit,
 
 * ---- cascode line, its own pass ----
 * Carries no DC current; with the line's gates it filters vbnc as well.
-XMPASS vbnc  en    vbnci vss  sg13_hv_nmos w=2u    l=0.6u ng=1      $ open in power-down
+XMPASS vbnc  en    vbnci vss  sg13_hv_nmos w=2u    l=1.2u ng=1      $ open in power-down; long, so vbnc falls over tens of ns
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- power-down clamps ----
@@ -66,13 +66,24 @@ XMDC   vbnci en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDNC  vbnc  en    vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1      $ NMOS cascodes on
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDN   vbn   en_n  vss   vss  sg13_hv_nmos w=2u    l=0.6u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDN   vbn   en_nd vss   vss  sg13_hv_nmos w=6u    l=0.6u ng=1      $ holds vbn within 5 mV while vbnc falls
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMDP   vbp   en    vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDPC  vbpc  en    vdd   vdd  sg13_hv_pmos w=2u    l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* ---- delayed release of vbn ----
+* At turn-on vbnc falls from vdd to about 1.2 V, and the NMOS cascodes' gate
+* charge pulls every node under them down with it: vbn went to -0.26 V. vbn's
+* clamp lets go only once vbnc is down (about 50 ns at slow_cold), and it
+* engages at once in power-down. The resistor slows the fall of en_nd alone.
+XMDLP  en_nd en    vdd   vdd  sg13_hv_pmos w=1u    l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRDL   en_nd en_nr vss        rhigh        w=0.5u  l=136u            $ 400 kohm at tt
+XMDLN  en_nr en    vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCDL   en_nd vss               cap_cmim     w=5u    l=5u              $ 37 fF
 * ---- mid-node clamps: each node to the rail beside its off device ----
 XMDP1  p1    en    vdd   vdd  sg13_hv_pmos w=1u    l=0.5u ng=1      $ MPC1 off with vbpc at vdd
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -7,14 +7,19 @@
 * Power-down: the bias block holds vbn and vbp off and vbnc on, so each NMOS
 * cascode joins the node under it to the node above it; tail, f1, f2, x and
 * out are clamped to vss. Every node then sits at vss and nothing conducts.
+* The clamps let go about 50 ns after en rises (slow_cold), once vbnc has
+* fallen to its level: released with en, x and n1 followed vbnc's fall to
+* -0.6 V. In power-down they engage at once.
 
 .subckt ota vdd vss inp inn out vbn vbnc vbp vbpc en
 
 * ---- enable complement ----
-XMENP  en_n  en    vdd   vdd  sg13_hv_pmos w=1.0u  l=0.5u ng=1      $ local inverter only
+XMENP  en_n  en    vdd   vdd  sg13_hv_pmos w=1.0u  l=0.5u ng=1      $ local inverter, slow fall
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMENN  en_n  en    vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
+XMENN  en_nr en    vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XREN   en_n  en_nr vss        rhigh        w=0.5u  l=136u            $ 400 kohm at tt
+XCEN   en_n  vss               cap_cmim     w=5u    l=5u              $ 37 fF
 
 * ---- tail, 60 uA ----
 * vbn at vss stops the tail; the enable device sits on the tail node, which it
@@ -60,8 +65,8 @@ XMDF1  f1    en_n  vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMDF2  f2    en_n  vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMDX   x     en_n  vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1      $ mirror off, n1 through MN7
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDX   x     en_n  vss   vss  sg13_hv_nmos w=4u    l=0.6u ng=1      $ mirror off, n1 through MN7; holds x while vbnc falls
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDO   out   en_n  vss   vss  sg13_hv_nmos w=0.5u  l=0.6u ng=1      $ n2 through MN8
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -69,14 +69,28 @@ def wake_time(time, start, valid, out, tolerance=TOLERANCE):
     return settled - starts[-1]
 
 
+def frame_difference(time, valid, out):
+    """Frame 1's output less frame 2's, in V, at the middle of each frame's
+    first valid window (pixel 0's read-out), frames as in wake_time."""
+    windows = high_windows(time, valid)
+    if len(windows) < 4 or len(windows) % 2:
+        raise MeasurementError(f"expected frames of 2 valid windows, at least 2 frames; found {len(windows)} windows")
+    (first1, last1), (first2, last2) = windows[-4], windows[-2]
+    half = min(time[last1] - time[first1], time[last2] - time[first2]) / 2
+    return (np.interp(time[first1] + half, time, out) -
+            np.interp(time[first2] + half, time, out))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         time, (start, valid, out) = load(os.path.join(folder, "wake.dat"), 3)
         seconds = wake_time(time, start, valid, out)
+        difference = frame_difference(time, valid, out)
     except MeasurementError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
+    print(f"frame_diff_mv = {difference * 1e3:.4f}")
     if np.isinf(seconds):
         print("wake: frame 1 never settles within 1 mV of frame 2", file=sys.stderr)
         print(f"wake_us = {NEVER:.1f}")

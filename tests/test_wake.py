@@ -114,3 +114,23 @@ def test_main_reads_file_and_prints(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake.main() == 0
     assert "wake_us = 0.70" in capsys.readouterr().out
+
+
+# ---- frame 1 against frame 2 at the first valid ----
+def test_frame_difference_known_answer_and_sign():
+    time, start, valid, out = trace([1.5005, 1.4], [1.5, 1.4])
+    assert wake.frame_difference(time, valid, out) == pytest.approx(0.5e-3, abs=1e-5)
+    time, start, valid, out = trace([1.5, 1.4], [1.5005, 1.4])
+    assert wake.frame_difference(time, valid, out) == pytest.approx(-0.5e-3, abs=1e-5)
+
+
+def test_frame_difference_reads_pixel_0_not_pixel_1():
+    time, start, valid, out = trace([1.5, 1.402], [1.5, 1.4])
+    assert wake.frame_difference(time, valid, out) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_frame_difference_needs_two_frames():
+    time, start, valid, out = trace([1.5, 1.4], [1.5, 1.4])
+    valid[time > 2.5e-6] = 0.0
+    with pytest.raises(MeasurementError):
+        wake.frame_difference(time, valid, out)
