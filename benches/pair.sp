@@ -8,7 +8,7 @@ Miyal pixel pair: both pixels lit at the centre of the switch window
 .param   tw          = 0.7n
 .csparam sweep_first = 100p
 .csparam sweep_step  = 100p
-.param   tsettle     = 0.8n
+.param   tsettle     = 3.2n        $ drn's fall to the read: M1 back, pd settled
 .param   dark_only   = 2
 
 .include benches/shutter_sweep.inc

@@ -7,11 +7,19 @@
 * light run at the centre of the switch window and prints how well the two
 * pixels match there. Each run writes one line to shutter_points.txt (run
 * kind, pulse time after the opening command, both storage nodes at the read
-* time); meas/shutter.py turns them into fwhm_ns and peak_pct. Every response
-* is a difference from the dark run of the same commands, corner and read
-* time. pixel2 and shdrv_out run here as extracted from their layout, inside
-* the schematic column, and the FWHM and peak rows take their figures from
-* that run.
+* time); meas/shutter.py turns them into fwhm_ns, peak_pct and the closing
+* kick. Every response is a difference from the dark run of the same
+* commands, corner and read time. pixel2 and shdrv_out run here as extracted
+* from their layout, inside the schematic column, and the FWHM and peak rows
+* take their figures from that run.
+*
+* The store is read tsettle after drn's fall, once M1 has returned and pd has
+* settled: light on a floating pd after the close moves sn through M2's
+* overlap until M1 restores pd (design review Q4). The held-open reference is
+* a long window, tref, with its pulse early in it; it closes through the same
+* G2 edge as the sweep, drn falls the same 1.2 ns after shut and the read
+* comes tsettle later, so M2's closing kick, which depends on the stored
+* level, is in the reference as in every sweep point (Q5).
 
 .include ip/column.spice
 .include ip/decap.spice
@@ -24,9 +32,11 @@
 .param dvrst  = 0.25        $ reset line below vdd
 .param trst   = 1n          $ reset released: sn armed at the reset line
 .param topen  = 2.5n        $ drn rises at the pins
-.param tdrain = {topen+tw+1.2n}
-.param tread  = {tdrain+tsettle}
-.param hold   = 0           $ 1 keeps the pixel open to the read (held-open reference)
+.param tgap   = 1.2n        $ shut's rise to drn's fall at the pins
+.param tref   = 3n          $ held-open reference window
+.param tpref  = 1n          $ its pulse, after the opening command
+.param twin   = {tw}        $ this run's window: tw, or tref for the reference
+.param tdrain = {topen+twin+tgap}
 
 * ---- light -------------------------------------------------------------------
 * 182 fC in 20 ps: a 0.9 V drop of a held-open pixel at tt.
@@ -47,9 +57,9 @@ RVRST vrst_s vrst_l 1
 LVRST vrst_l vrst  1n
 
 * ---- commands ----------------------------------------------------------------
-VDRN  drn_s  0 pwl(0 {vidle} {topen} {vidle} {topen+tedge} {vcmd} {tdrain+hold*1u} {vcmd} {tdrain+hold*1u+tedge} {vidle})
+VDRN  drn_s  0 pwl(0 {vidle} {topen} {vidle} {topen+tedge} {vcmd} {tdrain} {vcmd} {tdrain+tedge} {vidle})
 RDRN  drn_s  drn 50
-VSHUT shut_s 0 pwl(0 {vidle} {topen+tw+hold*1u} {vidle} {topen+tw+hold*1u+tedge} {vcmd} {tdrain+hold*1u+1n} {vcmd} {tdrain+hold*1u+1n+tedge} {vidle})
+VSHUT shut_s 0 pwl(0 {vidle} {topen+twin} {vidle} {topen+twin+tedge} {vcmd} {tdrain+1n} {vcmd} {tdrain+1n+tedge} {vidle})
 RSHUT shut_s shut  50
 VPRST prst_s 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 RPRST prst_s prst_n 50
@@ -76,8 +86,10 @@ XVT   vt_g vt_g vrst vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=4.6u p
 .csparam dark_only={dark_only}
 .csparam topen={topen}
 .csparam tw={tw}
-.csparam tread={tread}
-.csparam tstop={tread+50p}
+.csparam tref={tref}
+.csparam tpref={tpref}
+.csparam tgap={tgap}
+.csparam tsettle={tsettle}
 
 .save v(xcol.xlive.sn0) v(xcol.xlive.sn1) v(pd0) v(pd1) v(xcol.g1_16) v(xcol.g2_16)
 .save v(g1) v(g2) v(y1) v(y2) v(vdrv) v(vdd) v(drn) v(shut) v(vrst) v(vt_g) v(col)
@@ -103,6 +115,9 @@ let vdd_droop_pct   = 0
 let vdd_over_pct    = 0
 let dark_below_well_mv = 0
 let pd_low_v        = 0
+let pd_unsettled_mv = 0
+let read_after_m1_ns = 0
+let pd_dark         = vector(4)
 let pair_match_pct  = 0
 let pair_signal_mv  = 0
 let ncoarse = 17
@@ -114,9 +129,12 @@ let resp    = vector(ncoarse)
 let const.n = 0
 
 * ---- runs --------------------------------------------------------------------
-* kind 0 dark, 3 held-open dark, 2 held-open with light, 1 sweep point. The
-* coarse points are spaced tstep from tfirst; nfine points then split each
-* coarse interval that holds a half level of the mean response.
+* kind 0 dark, 3 held-open reference dark, 2 held-open reference with light,
+* 1 sweep point. The reference runs also write kinds 7 (dark) and 8 (light):
+* their stores as shut starts to rise at the pins, M2 still on, from which
+* meas/shutter.py takes the closing kick. The coarse points are spaced tstep
+* from tfirst; nfine points then split each coarse interval that holds a half
+* level of the mean response.
 let run = 0
 let nrun = 3 + ncoarse + 2*nfine
 if dark_only = 1
@@ -194,20 +212,53 @@ while run < nrun
     let tpnow = tfirst + kbase*tstep + (j + 1)*tstep/(nfine + 1)
   end
   let qon = 1
-  let hold = 0
+  let twnow = tw
   if kind = 0 | kind = 3
     let qon = 0
   end
   if kind = 2 | kind = 3
-    let hold = 1
+    let twnow = tref
+    let tpnow = tpref
   end
+  let tshut = topen + twnow
+  let tread = tshut + tgap + tsettle
+  let tstop = tread + 50p
   alterparam qon = $&qon
-  alterparam hold = $&hold
+  alterparam twin = $&twnow
   alterparam tp = $&tpnow
   reset
   tran 2p $&tstop
   meas tran sn0 find v(xcol.xlive.sn0) at=$&tread
   meas tran sn1 find v(xcol.xlive.sn1) at=$&tread
+  meas tran pdr0 find v(pd0) at=$&tread
+  meas tran pdr1 find v(pd1) at=$&tread
+* pd at the read against its no-pulse run: 0, 1 the sweep's, 2, 3 the reference's
+  let jd = 0
+  if kind = 2 | kind = 3
+    let jd = 2
+  end
+  if qon = 0
+    let const.pd_dark[jd] = pdr0
+    let const.pd_dark[jd + 1] = pdr1
+  end
+  if qon = 1
+    let pdu = 1000*abs(pdr0 - const.pd_dark[jd])
+    if 1000*abs(pdr1 - const.pd_dark[jd + 1]) > pdu
+      let pdu = 1000*abs(pdr1 - const.pd_dark[jd + 1])
+    end
+    if pdu > const.pd_unsettled_mv
+      let const.pd_unsettled_mv = pdu
+    end
+  end
+  if kind = 2 | kind = 3
+    meas tran sp0 find v(xcol.xlive.sn0) at=$&tshut
+    meas tran sp1 find v(xcol.xlive.sn1) at=$&tshut
+    let kpre = 7
+    if kind = 2
+      let kpre = 8
+    end
+    echo "$&kpre $&tpnow $&sp0 $&sp1" >> shutter_points.txt
+  end
   if run = 0
     let const.dark0 = sn0
     let const.dark1 = sn1
@@ -289,6 +340,8 @@ while run < nrun
     meas tran g1r trig v(xcol.g1_16) val=$&lo rise=1 targ v(xcol.g1_16) val=$&hi rise=1
     meas tran d1 trig v(drn) val=$&mid rise=1 targ v(xcol.g1_16) val=$&mid rise=1
     meas tran toff when v(xcol.g1_16)=$&vlevel rise=1
+    meas tran tm1on when v(xcol.g1_16)=$&vlevel fall=1
+    let const.read_after_m1_ns = 1e9*(tread - tm1on)
     if dark_only = 2
       meas tran tcl when v(xcol.g2_16)=$&vlevel rise=1
       let const.pair_tp = (toff + tcl)/2 - topen
@@ -348,8 +401,12 @@ echo "vdrv_droop_pct = $&vdrv_droop_pct"
 echo "vdd_droop_pct = $&vdd_droop_pct"
 echo "vdd_over_pct = $&vdd_over_pct"
 echo "dark_below_well_mv = $&dark_below_well_mv"
+echo "read_after_m1_ns = $&read_after_m1_ns"
 if dark_only = 0
   echo "pd_low_v = $&pd_low_v"
+end
+if dark_only <> 1
+  echo "pd_unsettled_mv = $&pd_unsettled_mv"
 end
 if dark_only = 2
   echo "pair_signal_mv = $&pair_signal_mv"

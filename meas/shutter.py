@@ -3,11 +3,18 @@
 # ==============================================================================
 """Reads shutter_points.txt from $SIGNOFF_DIR and prints the shutter figures.
 
-Each line of the file is one transient run: kind, pulse time after the opening
-command (s), and the storage node of pixel 0 and pixel 1 at the read time (V).
-Kinds: 0 dark, 1 sweep point, 2 held-open with light, 3 held-open dark,
-4 pulse before the opening, 5 pulse after the closing, 6 over-range pulse
-before the opening.
+Each line of the file is one record of a transient run: kind, pulse time after
+the opening command (s), and the storage node of pixel 0 and pixel 1 (V), at
+the read time unless the kind says otherwise. Kinds: 0 dark, 1 sweep point,
+2 held-open reference with light, 3 its no-pulse run, 4 pulse before the
+opening, 5 pulse after the closing, 6 over-range pulse before the opening,
+7 and 8 the stores of runs 3 and 2 as shut starts to rise (M2 still on).
+
+The held-open reference is a long window that closes through the same G2 edge
+as the sweep and is read at the same delay after drn's fall, so M2's closing
+kick is in both. The kick is each reference run's store at the read less its
+store before the close; it depends on the stored level, and kick_diff_pct
+gives that dependence (dark less lit) in % of the full scale.
 """
 
 import os
@@ -15,8 +22,9 @@ import sys
 
 import numpy as np
 
-DARK, SWEEP, OPEN, OPEN_DARK, BEFORE, AFTER, OVER = range(7)
+DARK, SWEEP, OPEN, OPEN_DARK, BEFORE, AFTER, OVER, OPEN_DARK_PRE, OPEN_PRE = range(9)
 PIXELS = 2
+FULL_SCALE = 0.9  # V, the storage swing
 
 # A sweep whose largest response stays under this fraction of the held-open
 # response is counted as no response (M2 never opened): peak 0, no width.
@@ -42,7 +50,7 @@ def read_points(path):
                 values = [float(field) for field in fields]
             except ValueError:
                 raise PointsError("line %d: not a number: %s" % (number, line.strip()))
-            if not all(np.isfinite(values)) or values[0] != int(values[0]) or not 0 <= values[0] <= OVER:
+            if not all(np.isfinite(values)) or values[0] != int(values[0]) or not 0 <= values[0] <= OPEN_PRE:
                 raise PointsError("line %d: garbled: %s" % (number, line.strip()))
             rows.append(values)
     if not rows:
@@ -115,6 +123,24 @@ def shutter_figures(points):
     return figures
 
 
+def kick_figures(points):
+    """M2's closing kick in both reference runs and its dependence on the
+    stored level; the pixel with the larger dependence gives the figures."""
+    dark_pre = single(points, OPEN_DARK_PRE, "held-open dark before the close")
+    lit_pre = single(points, OPEN_PRE, "held-open before the close")
+    if np.any(dark_pre - lit_pre <= 0):
+        raise PointsError("held-open pixel shows no response before the close")
+    kick_dark = single(points, OPEN_DARK, "held-open dark") - dark_pre
+    kick_lit = single(points, OPEN, "held-open") - lit_pre
+    diff = 100 * (kick_dark - kick_lit) / FULL_SCALE
+    worst = int(np.argmax(np.abs(diff)))
+    figures = {"kick_dark_mv": 1000 * kick_dark[worst], "kick_lit_mv": 1000 * kick_lit[worst],
+               "kick_diff_pct": diff[worst]}
+    for pixel in range(PIXELS):
+        figures["kick_diff_pixel%d_pct" % pixel] = diff[pixel]
+    return figures
+
+
 def leak_figures(points):
     dark = single(points, DARK, "dark")
     times, sn = sweep(points)
@@ -141,7 +167,11 @@ def main(argv):
         return 2
     try:
         points = read_points(os.path.join(folder, "shutter_points.txt"))
-        figures = shutter_figures(points) if mode == "sweep" else leak_figures(points)
+        if mode == "sweep":
+            figures = shutter_figures(points)
+            figures.update(kick_figures(points))
+        else:
+            figures = leak_figures(points)
     except PointsError as error:
         print("shutter: %s" % error, file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from meas import shutter
@@ -48,7 +49,7 @@ def test_missing_dark_run_fails():
 
 
 def test_garbled_line_fails():
-    with pytest.raises(shutter.PointsError, match="line 8"):
+    with pytest.raises(shutter.PointsError, match="line 10"):
         points("shutter_box_garbled.txt")
 
 
@@ -86,6 +87,79 @@ def test_one_closed_pixel_gives_no_width():
     assert figures["responding_pixels"] == 1
     assert figures["fwhm_pixel0_ns"] == pytest.approx(0.70, abs=1e-6)
     assert "fwhm_ns" not in figures
+
+
+# ---- closing kick ------------------------------------------------------------
+# Held-open reference, read less before its close: pixel 0 kicks 81 mV dark and
+# 36 mV lit, 5.0 % of 0.9 V; pixel 1 60 and 42 mV, 2.0 %.
+@pytest.mark.parametrize("name, worst", [("shutter_box.txt", 0), ("shutter_box_swapped.txt", 1)])
+def test_kick_known_answer_either_order(name, worst):
+    figures = shutter.kick_figures(points(name))
+    assert figures["kick_dark_mv"] == pytest.approx(81.0, abs=1e-6)
+    assert figures["kick_lit_mv"] == pytest.approx(36.0, abs=1e-6)
+    assert figures["kick_diff_pct"] == pytest.approx(5.0, abs=1e-6)
+    assert figures["kick_diff_pixel%d_pct" % worst] == pytest.approx(5.0, abs=1e-6)
+    assert figures["kick_diff_pixel%d_pct" % (1 - worst)] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_kick_pedestal_cancels():
+    plain = shutter.kick_figures(points("shutter_box.txt"))
+    raised = shutter.kick_figures(points("shutter_box_pedestal.txt"))
+    for name in plain:
+        assert raised[name] == pytest.approx(plain[name], rel=1e-6)
+
+
+# A kick that grows with the stored signal keeps its sign, and the worst pixel
+# is the larger one by magnitude: pixel 0 +5.0 %, pixel 1 -6.0 %.
+def test_kick_sign_and_worst_by_magnitude():
+    data = points("shutter_box.txt")
+    lit_pre = data[:, 0] == shutter.OPEN_PRE
+    data[lit_pre, 3] = 2.47 - 0.114
+    figures = shutter.kick_figures(data)
+    assert figures["kick_diff_pixel1_pct"] == pytest.approx(-6.0, abs=1e-6)
+    assert figures["kick_diff_pct"] == pytest.approx(-6.0, abs=1e-6)
+    assert figures["kick_dark_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["kick_lit_mv"] == pytest.approx(114.0, abs=1e-6)
+
+
+# Read and before-close records exchanged: the kick reverses sign.
+def test_kick_swapped_records_reverse():
+    data = points("shutter_box.txt")
+    kinds = data[:, 0].copy()
+    data[kinds == shutter.OPEN_DARK, 0] = shutter.OPEN_DARK_PRE
+    data[kinds == shutter.OPEN_DARK_PRE, 0] = shutter.OPEN_DARK
+    data[kinds == shutter.OPEN, 0] = shutter.OPEN_PRE
+    data[kinds == shutter.OPEN_PRE, 0] = shutter.OPEN
+    figures = shutter.kick_figures(data)
+    assert figures["kick_dark_mv"] == pytest.approx(-81.0, abs=1e-6)
+    assert figures["kick_diff_pct"] == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_kick_missing_record_fails():
+    with pytest.raises(shutter.PointsError, match="before the close"):
+        shutter.kick_figures(points("shutter_box_no_preclose.txt"))
+
+
+def test_kick_repeated_record_fails():
+    data = points("shutter_box.txt")
+    extra = data[data[:, 0] == shutter.OPEN_PRE]
+    with pytest.raises(shutter.PointsError, match="exactly one"):
+        shutter.kick_figures(np.vstack([data, extra]))
+
+
+def test_kick_without_signal_before_close_fails():
+    data = points("shutter_box.txt")
+    lit_pre = data[:, 0] == shutter.OPEN_PRE
+    data[lit_pre, 2:] = data[data[:, 0] == shutter.OPEN_DARK_PRE, 2:]
+    with pytest.raises(shutter.PointsError, match="no response before the close"):
+        shutter.kick_figures(data)
+
+
+def test_kind_out_of_range_fails(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("0 1e-09 3.34 3.34\n9 1e-09 3.3 3.3\n")
+    with pytest.raises(shutter.PointsError, match="line 2: garbled"):
+        shutter.read_points(str(path))
 
 
 # ---- leak --------------------------------------------------------------------
@@ -128,6 +202,16 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0
     assert "fwhm_ns = 0.7\n" in result.stdout
     assert "peak_pct = 87.5\n" in result.stdout
+    assert "kick_dark_mv = 81\n" in result.stdout
+    assert "kick_diff_pct = 5\n" in result.stdout
+
+
+# A reference that never closes writes no before-close records: no figures.
+def test_command_without_closing_reference_fails(tmp_path):
+    result = run_case(tmp_path, "shutter_box_no_preclose.txt")
+    assert result.returncode != 0
+    assert "before the close" in result.stderr
+    assert "peak_pct" not in result.stdout
 
 
 def test_command_closed_shutter(tmp_path):
