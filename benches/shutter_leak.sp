@@ -7,7 +7,10 @@ Miyal shutter leak: light 3 ns before the opening and after the closing
 * turns them into before_pct and after_pct. The pulses land 3 ns before M1's
 * turn-off and 3 ns after M2's turn-off, both taken from the dark run at the
 * switch threshold. An optional last run puts ten times the full-scale charge
-* before the opening.
+* before the opening. The read comes about 4 ns after the late pulse: that
+* pulse drops pd even with M1 on, and until M1 restores pd it moves sn through
+* M2's overlap (0.9 mV, 0.13 % at slow_hot, 0.7 ns after the pulse), which is
+* not stored charge (design review Q4).
 
 .include ip/column.spice
 .include ip/decap.spice
@@ -22,8 +25,7 @@ Miyal shutter leak: light 3 ns before the opening and after the closing
 .param topen  = 4.5n        $ drn rises at the pins
 .param tw     = 0.7n        $ command window, drn rise to shut rise
 .param tdrain = {topen+tw+1.2n}
-.param tread  = {topen+tw+4.5n}
-.param hold   = 0           $ 1 keeps the pixel open to the read (held-open reference)
+.param tread  = {topen+tw+8n}
 
 * ---- light -------------------------------------------------------------------
 * 182 fC in 20 ps: a 0.9 V drop of a held-open pixel at tt.
@@ -44,9 +46,9 @@ RVRST vrst_s vrst_l 1
 LVRST vrst_l vrst  1n
 
 * ---- commands ----------------------------------------------------------------
-VDRN  drn_s  0 pwl(0 {vidle} {topen} {vidle} {topen+tedge} {vcmd} {tdrain+hold*1u} {vcmd} {tdrain+hold*1u+tedge} {vidle})
+VDRN  drn_s  0 pwl(0 {vidle} {topen} {vidle} {topen+tedge} {vcmd} {tdrain} {vcmd} {tdrain+tedge} {vidle})
 RDRN  drn_s  drn 50
-VSHUT shut_s 0 pwl(0 {vidle} {topen+tw+hold*1u} {vidle} {topen+tw+hold*1u+tedge} {vcmd} {tdrain+hold*1u+1n} {vcmd} {tdrain+hold*1u+1n+tedge} {vidle})
+VSHUT shut_s 0 pwl(0 {vidle} {topen+tw} {vidle} {topen+tw+tedge} {vcmd} {tdrain+1n} {vcmd} {tdrain+1n+tedge} {vidle})
 RSHUT shut_s shut  50
 VPRST prst_s 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 RPRST prst_s prst_n 50
@@ -92,6 +94,9 @@ let with_overrange = overrange
 let tp_list = vector(nwindow + 4)
 let tp_before = 0
 let tp_after  = 0
+let pd_dark0  = 0
+let pd_dark1  = 0
+let pd_unsettled_mv = 0
 
 * ---- runs --------------------------------------------------------------------
 * kind 0 dark, 1 in-window points, 4 before, 5 after, 6 ten times full scale before
@@ -125,7 +130,22 @@ while run < nrun
   tran 2p $&tstop
   meas tran sn0 find v(xcol.xlive.sn0) at=$&tread
   meas tran sn1 find v(xcol.xlive.sn1) at=$&tread
+  meas tran pdr0 find v(pd0) at=$&tread
+  meas tran pdr1 find v(pd1) at=$&tread
   echo "$&kind $&tpnow $&sn0 $&sn1" >> shutter_points.txt
+* pd at the read against the dark run's
+  if run = 0
+    let const.pd_dark0 = pdr0
+    let const.pd_dark1 = pdr1
+  else
+    let pdu = 1000*abs(pdr0 - const.pd_dark0)
+    if 1000*abs(pdr1 - const.pd_dark1) > pdu
+      let pdu = 1000*abs(pdr1 - const.pd_dark1)
+    end
+    if pdu > const.pd_unsettled_mv
+      let const.pd_unsettled_mv = pdu
+    end
+  end
   if run = 0
     let t_arm = topen - 100p
     meas tran vlevel find v(vt_g) at=$&t_arm
@@ -158,8 +178,11 @@ end
 setplot const
 let before_ns = tp_before*1e9
 let after_ns = tp_after*1e9
+let read_after_pulse_ns = (tread - topen - tp_after)*1e9
 echo "pulse_before_ns = $&before_ns"
 echo "pulse_after_ns = $&after_ns"
+echo "read_after_pulse_ns = $&read_after_pulse_ns"
+echo "pd_unsettled_mv = $&pd_unsettled_mv"
 echo "vgs_max_v = $&vgs_max"
 echo "vgd_max_v = $&vgd_max"
 .endc
