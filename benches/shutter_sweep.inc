@@ -7,11 +7,11 @@
 * light run at the centre of the switch window and prints how well the two
 * pixels match there. Each run writes one line to shutter_points.txt (run
 * kind, pulse time after the opening command, both storage nodes at the read
-* time); meas/shutter.py turns them into fwhm_ns, peak_pct and the closing
-* kick. Every response is a difference from the dark run of the same
-* commands, corner and read time. pixel2 and shdrv_out run here as extracted
-* from their layout, inside the schematic column, and the FWHM and peak rows
-* take their figures from that run.
+* time), the reference runs a second one; meas/shutter.py turns them into
+* fwhm_ns, peak_pct and the closing kick. Every response is a difference
+* from the dark run of the same commands, corner and read time. pixel2 and
+* shdrv_out run here as extracted from their layout, inside the schematic
+* column, and the FWHM and peak rows take their figures from that run.
 *
 * The store is read tsettle after drn's fall, once M1 has returned and pd has
 * settled: light on a floating pd after the close moves sn through M2's

@@ -98,11 +98,26 @@ time between the two. Both edges reach the lines through identical first stages,
 does not depend on the command's high level. drn must fall 1 ns or more after shut rises, and shut
 must fall after drn. Both commands idle low, between 0 and 0.3 V.
 
-Light that arrives after the close but before drn falls is not drained until drn falls. In the
-shutter runs of commit c6825bd (schematic, with pixel2 and shdrv_out extracted), a pulse in that
-interval left 1.3 to 1.5 % of a held-open pixel's charge in the store at every corner: the flat tail
-of the shutter response in section 4. The leak rows place their pulse 3 ns after the close, after
-drn has fallen, so they do not cover this interval; drn should fall as soon as the 1 ns rule allows.
+The store holds the charge that reaches the photodiode between the two edges. Light after the close
+is not stored, whether it arrives before or after drn falls: it lands on the photodiode alone, which
+floats until drn falls and M1 drains it. While the photodiode is pulled down, the storage node
+follows it through M2's overlap capacitance, and it returns when M1 restores the photodiode. A store
+is therefore read after drn has fallen and the photodiode has settled: start a read-out only after
+drn has fallen. Its signal sample (az's fall) then comes at least the 10 clocks of AZ later, and the
+photodiode settles within 3.2 ns of drn's fall in the runs below. In the shutter runs of commit
+037f019 (schematic, with pixel2 and shdrv_out extracted), read 3.2 ns after drn's fall at the pins
+(2.4 ns after M1 turns on at the far row at tt, 2.2 ns at slow_hot), a full-scale pulse after the
+close left 0.00 mV at tt and 0.01 mV at slow_hot. The same sweep read 0.8 ns after drn's fall at tt
+(`--at tsettle=0.8n`), with the photodiode still 2.3 V below its dark level, showed the coupling as
+a 12.75 mV tail (1.4 % of full scale) that is not stored.
+
+The peak figures of section 4 are against a held-open reference that closes through the same G2 edge
+as the sweep (a 3 ns window with its pulse 1 ns after the opening), read at the same time after
+drn's fall. M2's closing kick lifts the store less the more it holds: 74.5 mV dark and 43.4 mV with
+0.93 V stored at tt, 56.4 and 31.0 mV with 0.86 V stored at slow_hot, from the store as shut starts
+to rise to the read. That dependence is 3.46 % of the 0.9 V full scale at tt and 2.83 % at slow_hot
+(kick_diff_pct, same runs), a gain error of the light-to-store transfer. The INL figures of section
+4 are taken against the store after the close, so they do not include it.
 
 The benches use a 0.7 ns command window. Shorter windows are not characterised here. The 0.25 ns
 stretch window is not reached: M2 never opens (section 8).

@@ -175,6 +175,43 @@ run of ceebf47; core_pixel's figure is of the extracted pixel2 alone):
 
 The peak above 100 % at fast_hot is therefore not the pulse's time steps.
 
+### 1.15 Store read while the photodiode floats; a reference that never closed
+The shutter benches read the store 0.8 ns after drn's fall at the pins, 0.02 ns after M1 turned on
+at the far row at tt (design review Q4). A pulse after the close pulls the floating photodiode down
+and the storage node follows through M2's overlap until M1 restores the photodiode, so the sweep's
+last points read 12.75 mV below dark (1.4 % of full scale), which the datasheet had taken for
+charge collected after the close. shutter_leak read 0.74 ns after its late pulse at slow_hot,
+with pd still 175 mV low and sn 0.9 mV low: after_pct 0.127 %, none of it stored (a copy of its
+deck reading every 0.5 ns: sn back to dark within 0.01 mV 2.2 ns after the pulse). Fix: shutter,
+shutter_fast, pair and edges read 3.2 ns after drn's fall, shutter_leak 8 ns after the command's
+close (about 4 ns after the late pulse); the benches print read_after_m1_ns and pd_unsettled_mv,
+pd's distance from its no-pulse level at the read over the lit runs. shutter_leak on 2fc3585 gives
+after_pct 0 at tt and slow_hot (0.0100 and 0.127 % before; the points file resolves 10 uV, 0.001 %
+of the peak), before_pct unchanged at 0.00669 and 0.00423 %, pd within 0.03 mV of dark at the read.
+channel.sp already read late: its signal sample (az's fall, 16 clocks before valid) comes 0.58 us
+after drn's fall.
+
+The held-open reference was read with drn and shut held high to the read, M2 still on, so it
+skipped M2's closing kick, which is smaller the more the store holds (Q5). It now closes like the
+sweep: a 3 ns window, its pulse 1 ns after the opening, drn 1.2 ns after shut, read 3.2 ns after
+drn; kinds 7 and 8 record its stores as shut starts to rise, from which meas/shutter.py prints the
+kick. A 5 ns window moved the reference's drop by 0.04 mV at slow_hot (a copy of the deck with the
+reference runs alone). `signoff sim signoff/miyal.toml shutter --corner C`, schematic with pixel2
+and shdrv_out extracted; the first line's deck ran at ae1ed06 and its points went through that
+commit's meas/shutter.py:
+
+| corner, commit | read after drn's fall | reference | last points below dark | FWHM | peak | pd_unsettled_mv |
+|---|---|---|---|---|---|---|
+| tt, ae1ed06 | 0.8 ns | held open to the read, 0.901 V | 12.75 mV | 0.7560 ns | 100.13 % | not printed |
+| tt, 037f019, `--at tsettle=0.8n` | 0.8 ns | closes, 0.938 V | 12.75 mV | 0.7560 ns | 96.27 % | 2310 |
+| tt, 037f019 | 3.2 ns | closes, 0.933 V | 0.00 mV | 0.7537 ns | 96.22 % | 0.074 |
+| slow_hot, 037f019 | 3.2 ns | closes, 0.858 V | 0.01 mV | 0.8442 ns | 82.77 % | 1.25 |
+
+slow_hot's peak was 86.1 % in the whole CI run of 7a629c0. The kick, from the store as shut starts
+to rise to the read, is 74.5 mV dark and 43.4 mV lit at tt (3.46 % of the 0.9 V full scale), 56.4
+and 31.0 mV at slow_hot (2.83 %); read at 0.8 ns it was 74.5 and 38.3 mV, the 5 mV between them
+being M1's return of the photodiode coupled through M2's overlap.
+
 ## 2. Pixel, column and shutter driver
 
 ### 2.1 vdd ringing on the G-line edges
