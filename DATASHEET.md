@@ -116,8 +116,10 @@ as the sweep (a 3 ns window with its pulse 1 ns after the opening), read at the 
 drn's fall. M2's closing kick lifts the store less the more it holds: 74.5 mV dark and 43.4 mV with
 0.93 V stored at tt, 56.4 and 31.0 mV with 0.86 V stored at slow_hot, from the store as shut starts
 to rise to the read. That dependence is 3.46 % of the 0.9 V full scale at tt and 2.83 % at slow_hot
-(kick_diff_pct, same runs), a gain error of the light-to-store transfer. The INL figures of section
-4 are taken against the store after the close, so they do not include it.
+(kick_diff_pct, same runs), 2.79 % at slow_cold and 4.37 % at fast_hot (99.8 mV dark, 60.4 mV lit;
+runs of 2fc3585 and ac979ff, whose sweep deck differs from 037f019's only in comments), a gain error
+of the light-to-store transfer. The INL figures of section 4 are taken against the store after the
+close, so they do not include it.
 
 The benches use a 0.7 ns command window. Shorter windows are not characterised here. The 0.25 ns
 stretch window is not reached: M2 never opens (section 8).

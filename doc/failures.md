@@ -206,11 +206,15 @@ commit's meas/shutter.py:
 | tt, 037f019, `--at tsettle=0.8n` | 0.8 ns | closes, 0.938 V | 12.75 mV | 0.7560 ns | 96.27 % | 2310 |
 | tt, 037f019 | 3.2 ns | closes, 0.933 V | 0.00 mV | 0.7537 ns | 96.22 % | 0.074 |
 | slow_hot, 037f019 | 3.2 ns | closes, 0.858 V | 0.01 mV | 0.8442 ns | 82.77 % | 1.25 |
+| slow_cold, 2fc3585 | 3.2 ns | closes, 0.862 V | 0.00 mV | 0.7951 ns | 89.92 % | 0.41 |
+| fast_hot, ac979ff | 3.2 ns | closes, 1.015 V | -0.01 mV | 0.7389 ns | 98.29 % | 0.20 |
 
-slow_hot's peak was 86.1 % in the whole CI run of 7a629c0. The kick, from the store as shut starts
-to rise to the read, is 74.5 mV dark and 43.4 mV lit at tt (3.46 % of the 0.9 V full scale), 56.4
-and 31.0 mV at slow_hot (2.83 %); read at 0.8 ns it was 74.5 and 38.3 mV, the 5 mV between them
-being M1's return of the photodiode coupled through M2's overlap.
+In the whole CI run of 7a629c0 the peaks were 86.1, 93.29 and 102.8 % at slow_hot, slow_cold and
+fast_hot; the sweep deck of 2fc3585 and ac979ff differs from 037f019's only in comments. The kick,
+from the store as shut starts to rise to the read, is 74.5 mV dark and 43.4 mV lit at tt (3.46 % of
+the 0.9 V full scale), 56.4 and 31.0 mV at slow_hot (2.83 %), 55.0 and 29.9 mV at slow_cold (2.79
+%), 99.8 and 60.4 mV at fast_hot (4.37 %); read at 0.8 ns it was 74.5 and 38.3 mV, the 5 mV between
+them being M1's return of the photodiode coupled through M2's overlap.
 
 ## 2. Pixel, column and shutter driver
 
