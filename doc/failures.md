@@ -212,9 +212,9 @@ commit's meas/shutter.py:
 In the whole CI run of 7a629c0 the peaks were 86.1, 93.29 and 102.8 % at slow_hot, slow_cold and
 fast_hot; the sweep deck of 2fc3585 and ac979ff differs from 037f019's only in comments. The kick,
 from the store as shut starts to rise to the read, is 74.5 mV dark and 43.4 mV lit at tt (3.46 % of
-the 0.9 V full scale), 56.4 and 31.0 mV at slow_hot (2.83 %), 55.0 and 29.9 mV at slow_cold (2.79
-%), 99.8 and 60.4 mV at fast_hot (4.37 %); read at 0.8 ns it was 74.5 and 38.3 mV, the 5 mV between
-them being M1's return of the photodiode coupled through M2's overlap.
+the 0.9 V full scale), 56.4 and 31.0 mV at slow_hot (2.83 %), 55.0 and 29.9 mV at slow_cold
+(2.79 %), 99.8 and 60.4 mV at fast_hot (4.37 %); read at 0.8 ns it was 74.5 and 38.3 mV, the 5 mV
+between them being M1's return of the photodiode coupled through M2's overlap.
 
 ## 2. Pixel, column and shutter driver
 
