@@ -216,6 +216,22 @@ the 0.9 V full scale), 56.4 and 31.0 mV at slow_hot (2.83 %), 55.0 and 29.9 mV a
 (2.79 %), 99.8 and 60.4 mV at fast_hot (4.37 %); read at 0.8 ns it was 74.5 and 38.3 mV, the 5 mV
 between them being M1's return of the photodiode coupled through M2's overlap.
 
+### 1.16 Frame 1 against frame 2 in the wake bench
+At slow_cold frame 1 read a constant 0.51 mV below frame 2 in both pixels (whole CI run of 7a629c0),
+half of the wake row's 1 mV band (design review Q9). A copy of that run's deck with the bias lines,
+col, the storage nodes and the driver's outputs saved showed the cause. Both stores were equal when
+armed and the read-out was settled by 200 ns after the start, but exposure 1 stored 0.485 mV more
+signal than exposure 2 from the same light. Exposure 1 was the driver's first window after the
+operating point, and its G-line edges came 1.9 ps later than exposure 2's (G1 at mid-level 616.8
+against 614.9 ps after the command). The pulses sat 0.97 ns after the command, on the response's
+trailing flank at every corner (the response peaks 0.6 to 0.8 ns after the command, and at 0.97 ns
+the store moves about 0.45 mV a ps at half scale). Fix: the pulses sit at 0.7 ns, near the peak at
+every corner, and a dark window before frame 0 gives both exposures the same history. The bench
+prints frame_diff_mv, frame 1's output less frame 2's in the middle of the first valid window:
+0.0009 mV at slow_cold and -0.0075 mV at slow_hot, wake_us 0.8021 us at both (`signoff sim
+signoff/miyal.toml wake --corner C` on the tree of ad0466f with vbn's clamp at 2 um, schematic with
+pixel2 and shdrv_out extracted).
+
 ## 2. Pixel, column and shutter driver
 
 ### 2.1 vdd ringing on the G-line edges
@@ -408,6 +424,21 @@ next select lifts the storage node through the follower's gate-drain capacitance
 depending on the level. Both rows now stay selected while idle, with the column sink off; INL is
 0.19 % at tt.
 
+### 3.9 Nodes below vss at bias turn-on
+At every turn-on vbn went to -0.26 V, and inside the OTA x and n1 to -0.60 V (clamped by their
+junctions), tail and f1 to -0.38 V (a deck of the whole channel without the sequencer, the bias
+enabled at 100 ns, slow_cold; design review Q9). In power-down vbnc sits at vdd so that every NMOS
+cascode joins the node under it to a clamped one. When en rose, vbnc fell to about 1.7 V within 8 ns
+while every clamp let go at once, and the cascodes' gate charge pulled the freed nodes down with it.
+Fix: vbn's clamp and the OTA's clamps now let go about 50 ns after en rises at slow_cold (a 400 kohm
+rhigh and 37 fF under each local inverter's pull-down), vbn's clamp is 6 um wide and the OTA's mirror
+clamp 4 um, and MPASS is 1.2 um long, so vbnc falls over about 25 ns while the clamps hold. The
+lowest node at turn-on is now the bias block's irs at -34 mV for about 1 ns at the enable's edge;
+vbn -3.4 mV, x and n1 within -45 mV. vbn settles by 200 ns as before, and wake_us stays 0.8021 us
+at both slow corners (1.16). In power-down the clamps still engage within a few ns; the sampling
+capacitor's node cs dips to -0.18 V at the turn-off, as it did before (-0.17 V), and is not changed.
+stability at fast_hot: 87.04 deg (87.10 before).
+
 ## 4. Layout
 
 ### 4.1 Via stack pads
@@ -518,3 +549,21 @@ bias cycle by hold, which pd_analog's whole frame covers with the analog path po
 and runs the reset, the arming and 2 us of idle: 1.8006 uA at fast_hot in 606 s (`signoff sim` on
 e673088, seven runs sharing the machine), against 1.8045 uA with the bias cycle. The wake bench went
 back to 15.5 us (624 s at slow_cold in the same conditions).
+
+### 6.7 Cases the logic bench did not see
+Three sequencer slips passed the logic bench (design review Q11). A reset synchroniser of one flop
+arms the pixels a clock early; the monitor judged each busy run's shape, not its start. A start
+acknowledge loaded on the falling clock edge keeps a start edge that comes late in a frame's first
+clock period and begins a second frame; the bench placed its start edges in the middle of each
+period. A clock gate enabled from clk_req, which holds the asynchronous start flag and hold input,
+runs in a zero-delay bench exactly like one enabled from the registered run flag. And `make logic`
+exited 0 when the bench reported failures. Fix: the bench counts the clock edges from rst_n's rise
+to the storage resets' release (6) and places start edges 1 ns before and after the end of a frame's
+first clock period; the flow script checks the routed netlist for the clock gate's enable
+(flow/gate_check.py: the enable must come, through one-input cells, from a flop of the gate's own
+clock), printed as gate_enable_async and held by the row clock_gate_enable; `make logic` fails
+when failures or unknown_outputs is missing or not 0. Each slip is a planted fault in
+signoff/miyal.toml. Run on copies of 74a3636: the one-flop synchroniser fails "reset release"
+(edge 5), the half-clock acknowledge fails "start late in a frame's first clock period" (2 frames),
+both with failures = 1 and make's exit 2, and the old bench gave failures = 0 for both; the gate on
+clk_req gives gate_enable_async = 1 from a flow run (0 for the design).
