@@ -434,7 +434,9 @@ Fix: vbn's clamp and the OTA's clamps now let go about 50 ns after en rises at s
 rhigh and 37 fF under each local inverter's pull-down), vbn's clamp is 6 um wide and the OTA's mirror
 clamp 4 um, and MPASS is 1.2 um long, so vbnc falls over about 25 ns while the clamps hold. The
 lowest node at turn-on is now the bias block's irs at -34 mV for about 1 ns at the enable's edge;
-vbn -3.4 mV, x and n1 within -45 mV. vbn settles by 200 ns as before, and wake_us stays 0.8021 us
+vbn -3.4 mV, and every other node of the blocks within -32 mV (the OTA's t1, tail, f1 and n1, the
+CDS's cs and inn). The kit LevelUp's inner node lvld swings to -0.51 V as the cell switches, before
+and after, inside the kit's cell. vbn settles by 200 ns as before, and wake_us stays 0.8021 us
 at both slow corners (1.16). In power-down the clamps still engage within a few ns; the sampling
 capacitor's node cs dips to -0.18 V at the turn-off, as it did before (-0.17 V), and is not changed.
 stability at fast_hot: 87.04 deg (87.10 before).
