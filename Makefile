@@ -109,8 +109,11 @@ KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# prints pixel2's aperture, shield and well-ring figures and the driver's
+# strap current density
 layout:
 	$(KLAYOUT) -zz -r layout/core.py
+	$(PYTHON) layout/figures.py $(BUILD)/layout/pixel2.gds
 
 # layout picture, build/layout/core_layout.png; make plots captions it into doc/
 layout-png: layout

@@ -5,6 +5,8 @@
 * Contacted shared diffusions are 0.60 um long (0.30 um to each side); the
 * storage-side ends are the kit's minimum end diffusion (0.34 um), so M2's
 * drain adds little to C1. D1's pin order is (substrate anode, cathode).
+* D1 is drawn as an aperture (Q1): no metal over its junction but the
+* contacts along its edge; a TopMetal2 shield on vss covers all the rest.
 * A 20 ps pulse lands on pd long before M2 can share it onto C1, so pd must
 * hold the whole full-scale charge for a moment: 0.9 V on C1 and Cd is about
 * 170 fC, a 3.3 V swing on 55 fF. The kit's dantenna puts its junction
@@ -21,7 +23,7 @@
 .subckt pixel2 vdd vrst vss g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1
 
 * ---- pixel 0 -----------------------------------------------------------------
-XD1_0  vss  pd0               dantenna     w=5u   l=5u          $ collector, 15 fF behind the kit's series resistance
+XD1_0  vss  pd0               dantenna     w=5u   l=5u          $ collector: open 5 x 5 um n+ junction, contacted along its edge; 15 fF behind the kit's series resistance
 XCD_0  pd0  vss               cap_cmim     w=6u   l=6u          $ 55 fF on pd: a full-scale pulse leaves pd above 0 V
 XM1_0  pd0  g1      vrst vdd  sg13_hv_pmos w=4.0u l=0.5u ng=1   $ drain switch, 1.4 kohm; 0.8 mA at tt clears a full-scale pulse in 0.2 ns
 + as=1.20p ad=1.20p ps=4.60u pd=4.60u

@@ -21,8 +21,9 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0),
-    "ThickGateOx": (44, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "ThickGateOx": (44, 0), "Recog": (99, 31),     # Recog: the diode datatype
 }
 LABEL_DT = 25                              # pin text datatype
 
@@ -39,11 +40,20 @@ def grid(x):
 class Drawer:
     """Shapes and PCells in one top cell, through a transform (mirror)."""
 
-    def __init__(self, ly, top, t=pya.DCplxTrans()):
+    def __init__(self, ly, top, t=pya.DCplxTrans(), marks=None):
         self.ly, self.top, self.t = ly, top, t
+        self.marks = {} if marks is None else marks
 
     def at(self, t):
-        return Drawer(self.ly, self.top, t)
+        return Drawer(self.ly, self.top, t, self.marks)
+
+    def mark(self, what, x1, y1, x2, y2):
+        """Remember a box, in the cell's frame, for the printed figures."""
+        self.marks.setdefault(what, []).append(self.t * pya.DBox(x1, y1, x2, y2))
+
+    def region(self, name, reg):
+        """Insert a region given in the cell's frame (no transform)."""
+        self.top.shapes(self.layer(name)).insert(reg)
 
     def layer(self, name, dt=None):
         n, d = LAYERS[name]
@@ -96,6 +106,43 @@ XS = 8.0                       # strip: x from XS to XS + 4
 LANE = {"vss": 0.5, "g1": 6.8, "g2": 13.0, "vrst": 13.8, "vdd": 14.6, "col": 21.7}
 LANE_W = 0.4
 XK = 17.75                     # MK's active: 0.65 um from the n-well (NW.d1)
+XV = 1.7                       # shield's via stack: TopMetal1 1.64 um from the next column's
+
+
+PD = (0.8, 2.0, 5.8, 7.0)      # photodiode junction, 5 x 5 um (ip/pixel2.spice)
+PD_RING = 0.4                  # Metal1 ring just outside the junction
+PD_CONT = (0.5, 1.5, 2.5, 3.5, 4.5)   # contact centres along each side, from its corner
+WELL_RING = 1.6                # n-well ring bars around MK and MS (P10)
+
+
+def photodiode(d):
+    """Open n+ junction under the diode marker (the kit's dantenna, as LVS
+    finds it), with 20 contacts along its edge and a Metal1 ring outside it.
+
+    Only the contacts' Metal1 tabs (0.16 x 0.28 um each) lie over the
+    junction: 96 % of it is free of metal. No SalBlock: the kit's LVS drops
+    a blocked diode from recognition.
+    """
+    x1, y1, x2, y2 = PD
+    d.box("Activ", x1, y1, x2, y2)
+    d.box("Recog", x1 - 0.02, y1 - 0.02, x2 + 0.02, y2 + 0.02)
+    r = PD_RING
+    d.box("Metal1", x1 - r, y1 - r, x2 + r, y1)
+    d.box("Metal1", x1 - r, y2, x2 + r, y2 + r)
+    d.box("Metal1", x1 - r, y1, x1, y2)
+    d.box("Metal1", x2, y1, x2 + r, y2)
+    e, c = 0.07, 0.16              # Cnt.c enclosure, contact size
+    tab = e + c + 0.05             # M1.c1 endcap on the inner side
+    for o in PD_CONT:
+        x, y = x1 + o, y1 + o
+        for cx1, cy1, cx2, cy2, mx1, my1, mx2, my2 in (
+                (x - c / 2, y1 + e, x + c / 2, y1 + e + c, x - c / 2, y1, x + c / 2, y1 + tab),
+                (x - c / 2, y2 - e - c, x + c / 2, y2 - e, x - c / 2, y2 - tab, x + c / 2, y2),
+                (x1 + e, y - c / 2, x1 + e + c, y + c / 2, x1, y - c / 2, x1 + tab, y + c / 2),
+                (x2 - e - c, y - c / 2, x2 - e, y + c / 2, x2 - tab, y - c / 2, x2, y + c / 2)):
+            d.box("Cont", cx1, cy1, cx2, cy2)
+            d.box("Metal1", mx1, my1, mx2, my2)
+    d.mark("aperture", x1, y1, x2, y2)
 
 
 def pixel_half(d, n):
@@ -170,7 +217,9 @@ def pixel_half(d, n):
     # -- MK: leak twin on sn, between the well and MS; gate on C1's vss plate --
     # Both ends join over the gate under the sn line; the gate drops to the
     # Metal5 plate. ThickGateOx bridges to MRS's (TGO.e: 0.86 um or merged).
-    d.pcell("nmosHV", {"w": "4u", "l": "0.6u", "ng": "1"}, XK, 9.6)
+    mk = d.pcell("nmosHV", {"w": "4u", "l": "0.6u", "ng": "1"}, XK, 9.6)
+    a = pya.Region(mk.begin_shapes_rec(d.layer("Activ"))).bbox().to_dtype(d.ly.dbu)
+    d.mark("n+ on sn", XK + a.left, 9.6 + a.bottom, XK + a.right, 9.6 + a.top)
     d.box("Metal1", XK + 0.07, y_sn - 0.15, XK + 1.21, y_sn + 0.15)
     d.via(XK + 0.64, y_sn, "Metal1", "Metal3")
     d.box("GatPoly", XK + 0.34, 8.75, XK + 0.94, 9.6)
@@ -178,9 +227,20 @@ def pixel_half(d, n):
     d.via(XK + 0.64, 9.0, "Metal1", "Metal5")
     d.box("ThickGateOx", 16.9, 9.08, 19.3, 14.22)
 
-    # -- photodiode D1 with Metal1 0.05 um around its own (M1.c1) --
-    d.pcell("dantenna", {"w": "5u", "l": "5u"}, 0.8, 2.0)
-    d.box("Metal1", 0.75, 1.95, 5.85, 7.05)
+    # -- photodiode D1: an open n+ junction, contacted only along its edge --
+    photodiode(d)
+
+    # -- n-well ring at vdd around MK's n+ (on sn) and MS (P10) --
+    # Bottom bar under MK and MS, joined to the strip's well on the left;
+    # the right bar meets its mirror image, and the strip's well closes the
+    # ring on the left. Electrons from the aperture reach the surface inside
+    # only by passing under the ring's well.
+    w = WELL_RING
+    d.box("NWell", 13.9, 7.1, 23.2, 7.1 + w)
+    d.box("NWell", 13.9, 7.1 + w, 17.1, 9.7)
+    d.box("NWell", 23.2 - w, 7.1 + w, 23.2, YC)
+    d.pcell("ntap1", {"w": "2u", "l": "1u"}, 14.2, 7.4)
+    d.via(LANE["vdd"], 7.9, "Metal1", "Metal2")
 
     # -- CD on pd: 6 x 6 um, plate on Metal5 x 6.6..13.8 --
     d.pcell("cmim", {"w": "6u", "l": "6u"}, 7.2, 1.0)
@@ -204,6 +264,56 @@ def pixel_half(d, n):
     d.label("Metal1", "pd%d" % n, 5.15, 10.5)
 
 
+def _pt_box(x, y, b):
+    dx = max(b.left - x, 0, x - b.right)
+    dy = max(b.bottom - y, 0, y - b.top)
+    return math.hypot(dx, dy)
+
+
+def _pt_seg(x, y, p, q):
+    vx, vy = q.x - p.x, q.y - p.y
+    t = ((x - p.x) * vx + (y - p.y) * vy) / (vx * vx + vy * vy or 1)
+    t = min(1, max(0, t))
+    return math.hypot(x - p.x - t * vx, y - p.y - t * vy)
+
+
+def gap(reg, box, dbu):
+    """Smallest distance from a region's edges to a box, um (0 if they touch)."""
+    best = float("inf")
+    for e in reg.edges().each():
+        e = e.to_dtype(dbu)
+        if pya.DBox(e.p1, e.p2).overlaps(box) or pya.DBox(e.p1, e.p2).touches(box):
+            return 0.0
+        best = min(best, _pt_box(e.p1.x, e.p1.y, box), _pt_box(e.p2.x, e.p2.y, box))
+        for c in (box.p1, box.p2, pya.DPoint(box.left, box.top), pya.DPoint(box.right, box.bottom)):
+            best = min(best, _pt_seg(c.x, c.y, e.p1, e.p2))
+    return best
+
+
+def report_pixel2(ly, top, marks):
+    """P10: the aperture, the n+ on sn and the vdd well between them."""
+    well = pya.Region(top.begin_shapes_rec(ly.layer(*LAYERS["NWell"]))).merged()
+    frame = pya.Region(top.bbox().enlarged(1000, 1000))
+    field = (frame - well).merged()           # p-substrate surface, in pieces
+    d_ap, d_well_ap, d_well_n = [], [], []
+    enclosed = True
+    for a in marks["aperture"]:
+        near = min(marks["n+ on sn"], key=lambda n: math.hypot(
+            max(n.left - a.right, 0, a.left - n.right), max(n.bottom - a.top, 0, a.bottom - n.top)))
+        d_ap.append(math.hypot(max(near.left - a.right, 0, a.left - near.right),
+                               max(near.bottom - a.top, 0, a.bottom - near.top)))
+        d_well_ap.append(gap(well, a, ly.dbu))
+        d_well_n.append(min(gap(well, n, ly.dbu) for n in marks["n+ on sn"]))
+        lit = field.interacting(pya.Region(a.to_itype(ly.dbu)))
+        for n in marks["n+ on sn"]:
+            if not lit.interacting(pya.Region(n.to_itype(ly.dbu))).is_empty():
+                enclosed = False
+    print("pixel2: aperture edge to the nearest n+ on sn (MK) %.2f um; the vdd n-well "
+          "starts %.2f um from the aperture and ends %.2f um from that n+; "
+          "every n+ on sn inside the well ring: %s"
+          % (min(d_ap), min(d_well_ap), min(d_well_n), "yes" if enclosed else "NO"))
+
+
 def draw_pixel2(ly):
     top = ly.create_cell("pixel2")
     d = Drawer(ly, top)
@@ -216,6 +326,16 @@ def draw_pixel2(ly):
     for net, x in LANE.items():
         d.box("Metal2", x - LANE_W / 2, 0.0, x + LANE_W / 2, 2 * YC)
         d.label("Metal2", net, x, YC + 3.0)
+    # light shield: TopMetal2 on vss over all but the two apertures, each
+    # open to the cell's left edge (TM2.a: 2 um); the next column's shield
+    # closes it there. Tied down to the vss line at mid-height.
+    shield = pya.Region(pya.DBox(0, 0, PIX_W, 2 * YC).to_itype(ly.dbu))
+    for a in d.marks["aperture"]:
+        shield -= pya.Region(pya.DBox(0, a.bottom, a.right, a.top).to_itype(ly.dbu))
+    d.region("TopMetal2", shield)
+    d.via(XV, YC, "Metal2", "TopMetal2")
+    d.box("Metal2", LANE["vss"] - LANE_W / 2, YC - 0.2, XV, YC + 0.2)
+    report_pixel2(ly, top, d.marks)
     return top
 
 
