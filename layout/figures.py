@@ -1,8 +1,8 @@
 # ==============================================================================
 # figures.py: pixel2's aperture and shield figures from its GDS
 # ==============================================================================
-# Run: python3 layout/figures.py build/layout/pixel2.gds. Prints, as
-# "name = number" lines for signoff/core.toml (Q1):
+# Run: python3 layout/figures.py build/layout/pixel2.gds [--netlist FILE].
+# Prints, as "name = number" lines for signoff/core.toml (Q1):
 #   pd_free_pct  junction area free of metal, the worse photodiode. Junction:
 #                Activ under the diode marker (Recog 99/31), less pSD. Metal:
 #                any of Metal1..Metal5, TopMetal1, TopMetal2 (drawing).
@@ -12,10 +12,14 @@
 #                CD). "Under metal": under Metal5, TopMetal1 or TopMetal2,
 #                the plates and shield above all routing; Metal1..Metal4 are
 #                routing with gaps and are not counted.
+# With --netlist (the extracted pixel2), the junctions counted must be the
+# extracted dantenna devices, by number and area within 1 %; pd_wiring_ff is
+# the extracted wiring capacitance of the larger photodiode net.
 # Plain python3 with numpy and scipy (no KLayout): Manhattan polygons only,
 # unioned on a grid of their own edges, so areas are exact.
 
 import math
+import re
 import struct
 import sys
 
@@ -31,6 +35,43 @@ SHIELD = ("Metal5", "TopMetal1", "TopMetal2")
 
 class GdsError(Exception):
     pass
+
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+def _si(v):
+    """A SPICE number: 5u, 1.9545e-16, 55f."""
+    m = re.match(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$", v.lower())
+    if not m or m.group(2)[:1] not in SI:
+        raise GdsError("not a number: %s" % v)
+    return float(m.group(1)) * SI[m.group(2)[:1]]
+
+
+def netlist_diodes(path):
+    """dantenna instances of a SPICE netlist: [(cathode net, area um2)], and
+    each net's wiring capacitance (C elements), fF."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise GdsError(str(e))
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    diodes, cap = [], {}
+    for line in lines:
+        tok = line.split()
+        if tok[0][0] in "Xx" and "dantenna" in tok:
+            i = tok.index("dantenna")
+            par = dict(t.split("=", 1) for t in tok[i + 1:] if "=" in t)
+            diodes.append((tok[2], _si(par["w"]) * _si(par["l"]) * 1e12))
+        elif tok[0][0] in "Cc" and len(tok) >= 4:
+            for net in tok[1:3]:
+                cap[net] = cap.get(net, 0.0) + _si(tok[3]) * 1e15
+    return diodes, cap
 
 
 # ---- GDS stream: boundaries, boxes, paths and references ----------------------
@@ -253,14 +294,31 @@ def figures(path):
     return out
 
 
+def check_netlist(out, path):
+    """The junctions counted are the extracted photodiodes."""
+    diodes, cap = netlist_diodes(path)
+    drawn = sorted(v for k, v in out.items() if k.startswith("pd") and k.endswith("_area_um2"))
+    found = sorted(a for _, a in diodes)
+    if len(drawn) != len(found) or any(abs(a - b) > 0.01 * b for a, b in zip(drawn, found)):
+        raise GdsError("junctions %s um2 against extracted dantenna %s um2" % (drawn, found))
+    out["pd_wiring_ff"] = max(cap.get(net, 0.0) for net, _ in diodes)
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: figures.py PIXEL.gds", file=sys.stderr)
+    args = argv[1:]
+    netlist = None
+    if len(args) == 3 and args[1] == "--netlist":
+        netlist = args[2]
+        args = args[:1]
+    if len(args) != 1:
+        print("usage: figures.py PIXEL.gds [--netlist FILE]", file=sys.stderr)
         return 2
     try:
-        out = figures(argv[1])
-    except (GdsError, struct.error, UnicodeDecodeError) as e:
-        print("figures.py: %s: %s" % (argv[1], e), file=sys.stderr)
+        out = figures(args[0])
+        if netlist is not None:
+            check_netlist(out, netlist)
+    except (GdsError, struct.error, UnicodeDecodeError, ValueError, KeyError) as e:
+        print("figures.py: %s: %s" % (args[0], e), file=sys.stderr)
         return 1
     for k, v in out.items():
         if not math.isfinite(v):

@@ -11,6 +11,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import figures  # noqa: E402
 
@@ -179,3 +180,24 @@ def test_script_prints_figures(tmp_path):
     r = script(path)
     assert r.returncode == 0
     assert "pd_free_pct = 50" in r.stdout
+
+
+# ---- the extracted netlist -------------------------------------------------------------
+def two_diodes(tmp_path):
+    path = tmp_path / "two.gds"
+    path.write_bytes(gds({"top": diode() + diode(0, 10) + fet()}))
+    return path
+
+
+def test_netlist_matches(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "figures.py"), str(two_diodes(tmp_path)),
+                        "--netlist", os.path.join(CASES, "pixel2_netlist.spice")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert "pd_wiring_ff = 5" in r.stdout
+
+
+@pytest.mark.parametrize("netlist", ["pixel2_netlist_small.spice", "no_such_netlist.spice"])
+def test_netlist_mismatch_fails(tmp_path, netlist):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "figures.py"), str(two_diodes(tmp_path)),
+                        "--netlist", os.path.join(CASES, netlist)], capture_output=True, text=True)
+    assert r.returncode != 0 and "=" not in r.stdout

@@ -7,3 +7,7 @@ model/fit.py's reader and its noise grouping have a known answer (tests/test_mod
 20 nV/rtHz and bias 10 nV/rtHz, flat from 0.5 to 8 MHz), and their variants are garbled, short,
 negative, swapped or carry an unknown device on purpose. tests/fixtures would hold files taken from
 elsewhere; there are none.
+
+`pixel2_netlist*.spice` are typed netlists for layout/figures.py's check that the junctions it
+counts are the extracted photodiodes (tests/test_layout_figures.py): two 5 x 5 um dantenna with
+5 fF of wiring on pd0, and a variant with one diode at 4 x 5 um.
