@@ -5,7 +5,9 @@
 * PMOS is sized to its line; G1 rises while G2 falls at the opening, so the
 * G1-G2 coupling doubles on G1 and its PMOS is the larger. G1's fall is not
 * timed; G2's fall turns M2 on and is kept about as fast as its rise. The
-* driver's decoupling is in the decap block.
+* driver's decoupling is in the decap block. Drawn with drain columns, output
+* buses and supply buses on several metals for an edge's peak of about 50 mA
+* (Q8); layout/core.py gives their current density and resistance.
 
 .subckt shdrv_out vdrv vss y1 y2 g1 g2
 

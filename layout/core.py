@@ -20,7 +20,7 @@ OUT = os.environ.get("LAYOUT_OUT", "build/layout")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
     "TopMetal2": (134, 0), "NWell": (31, 0), "pSD": (14, 0),
     "ThickGateOx": (44, 0), "Recog": (99, 31),     # Recog: the diode datatype
@@ -344,14 +344,58 @@ def draw_pixel2(ly):
 # ==============================================================================
 
 # Each inverter is one row: NMOS on the left, PMOS on the right, fingers
-# vertical. Sources join a Metal1 bus below the active (with the taps under
-# it), drains rise on Metal2 columns to the output bus above, and the gates
-# join a poly bar with a Metal1 strap between the active and the output bus.
-# Metal3 straps tie the rows' vdrv and vss buses.
+# vertical. Sources join a supply bus below the active (taps under it), drains
+# rise on columns to the output bus above, and the gates join a poly bar with
+# a Metal1 strap between the active and the output bus.
+# Straps (Q8), each on several metals joined by via arrays along its length:
+#   drain columns  Metal2 + Metal3, 1.0 um (PMOS) and 1.6 um (NMOS)
+#   output bus     Metal2 + Metal3 + Metal4, 4 um tall over the whole row;
+#                  the pin (where the G line joins) over the PMOS's middle
+#   supply bus     Metal1 to Metal4 1.4 um tall, Metal5 + TopMetal1 2.4 um
+#   row ties       Metal5 + TopMetal1, 3 um wide every 10 um between the rows'
+#                  supply buses where both rows have that supply; the pins.
+#                  Narrow, as each one over row 1's columns and bus adds to g1
+#                  (8.5 um ties gave g1 109 fF to vdrv against 48 fF before)
+# Peak current: about 50 mA for an edge in the channel (Q8), taken for each
+# final device. The core_driver bench (lumped line, stiff vdrv) draws up to
+# 136 mA at fast_hot; its densities are 2.7 times those printed.
+# Sheet resistance (the kit's parasitics/itf/sg13g2_typ.itf): Metal1
+# 110 mohm/sq, Metal2 to Metal5 88, TopMetal1 18, TopMetal2 11. Output bus
+# (three metals, 29 mohm/sq): from a row's end to the pin about 31 um / 4 um
+# = 8 sq, 0.23 ohm, half of it for the mean drain column (the 1.2 um Metal2
+# bus before: 4.5 ohm end to end). PMOS drain column: 29 mohm/sq over
+# 11 um / 1 um, 0.3 ohm for its 2 fingers. Supply bus: 4.5 mohm/sq in all
+# (TopMetal1 three quarters of it); a row end 20 um from its tie, 0.04 ohm.
 
 ROW_GAP = 3.0                  # NMOS active to PMOS active, across the n-well edge
 N_X0 = 0.0                     # NMOS active starts here in both rows
 VIA_PITCH = 0.5                # Via1 along a drain column
+DCOL = {"pmosHV": 1.0, "nmosHV": 1.6}   # drain column width (pitch 1.77 and 2.02 um)
+OUT_H = 4.0                    # output bus height
+SUP_H = 2.4                    # Metal5 + TopMetal1 supply bus height
+TIE_W = 3.0                    # row tie width
+I_PK = 50.0                    # mA, an edge's peak through one final device
+RSQ = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+       "TopMetal1": 0.018}
+THIN = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+
+def via_array(d, via, x1, y1, x2, y2, pitch=0.5, size=0.19, margin=0.1):
+    """Square vias over a box, at least margin inside it."""
+    room = size + 2 * margin
+    nx = max(1, int((x2 - x1 - room) / pitch) + 1)
+    ny = max(1, int((y2 - y1 - room) / pitch) + 1)
+    xo = x1 + (x2 - x1 - (nx - 1) * pitch) / 2
+    yo = y1 + (y2 - y1 - (ny - 1) * pitch) / 2
+    for i in range(nx):
+        for j in range(ny):
+            xc, yc = grid(xo + i * pitch), grid(yo + j * pitch)
+            d.box(via, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
+
+
+def topvia1(d, x1, y1, x2, y2):
+    """TopVia1 array joining Metal5 and TopMetal1 over a box (TV1.d: 0.42)."""
+    via_array(d, "TopVia1", x1, y1, x2, y2, pitch=0.84, size=0.42, margin=0.42)
 
 
 def fingers(cell, ly):
@@ -370,6 +414,7 @@ def comb(d, kind, w, l, ng, x0, y0, ytop):
     ytop is the top of the row's taller active; gate bar and strap sit above it.
     """
     wf = w / ng
+    dc = DCOL[kind]
     cell = d.pcell(kind, {"w": um(w), "l": um(l), "ng": str(ng)}, x0, y0)
     cols, gates, act = fingers(cell, d.ly)
     assert len(cols) == ng + 1 and len(gates) == ng, (kind, len(cols), len(gates))
@@ -377,9 +422,11 @@ def comb(d, kind, w, l, ng, x0, y0, ytop):
         xc = x0 + (c1 + c2) / 2
         if k % 2 == 0:                                  # source: down to the bus
             d.box("Metal1", x0 + c1, y0 - 0.6, x0 + c2, y0)
-        else:                                           # drain: Via1 column to Metal2
+        else:                                           # drain: column up to the bus
             d.box("Metal1", xc - 0.145, y0, xc + 0.145, y0 + wf)
-            d.box("Metal2", xc - 0.145, y0 + 0.1, xc + 0.145, ytop + 1.3)
+            for m in ("Metal2", "Metal3"):
+                d.box(m, xc - dc / 2, y0 + 0.1, xc + dc / 2, ytop + 1.3)
+            via_array(d, "Via2", xc - dc / 2, y0 + 0.1, xc + dc / 2, ytop)
             nv = int((wf - 0.3) / VIA_PITCH) + 1
             yv = grid(y0 + (wf - (nv - 1) * VIA_PITCH) / 2)
             for i in range(nv):
@@ -398,17 +445,28 @@ def inverter(d, wn, ln, ngn, wp, lp, ngp, y0, y_in, g_out):
     wf = math.ceil(max(wn / ngn, wp / ngp) / 0.005) * 0.005
     n1, n2 = comb(d, "nmosHV", wn, ln, ngn, N_X0, y0, y0 + wf)
     p1, p2 = comb(d, "pmosHV", wp, lp, ngp, n2 + ROW_GAP, y0, y0 + wf)
-    # source buses with the taps under them
-    d.box("Metal1", n1, y0 - 2.0, n2, y0 - 0.6)
+    # supply buses with the taps under them: Metal1 to Metal4, then a
+    # taller Metal5 + TopMetal1 pair over them
+    for x1, x2 in ((n1, n2), (p1, p2)):
+        for m in ("Metal1", "Metal2", "Metal3", "Metal4"):
+            d.box(m, x1, y0 - 2.0, x2, y0 - 0.6)
+        for v in ("Via1", "Via2", "Via3", "Via4"):
+            via_array(d, v, x1, y0 - 2.0, x2, y0 - 0.6)
+        for m in ("Metal5", "TopMetal1"):
+            d.box(m, x1, y0 - 2.2, x2, y0 - 2.2 + SUP_H)
+        topvia1(d, x1, y0 - 2.2, x2, y0 - 2.2 + SUP_H)
     d.pcell("ptap1", {"w": um(n2 - n1), "l": "1u"}, n1, y0 - 2.0)
-    d.box("Metal1", p1, y0 - 2.0, p2, y0 - 0.6)
     d.pcell("ntap1", {"w": um(p2 - p1), "l": "1u"}, p1, y0 - 2.0)
     d.box("NWell", p1 - 0.62, y0 - 2.3, p2 + 0.62, y0 + wp / ngp + 0.62)
-    # input strap (Metal1) over both gate bars, output bus (Metal2)
+    # input strap (Metal1) over both gate bars, output bus (Metal2 to Metal4)
     d.box("Metal1", n1, y0 + wf + 0.32, p2, y0 + wf + 0.64)
     d.label("Metal1", y_in, (n2 + p1) / 2, y0 + wf + 0.48)
-    d.box("Metal2", n1, y0 + wf + 1.2, p2, y0 + wf + 2.4)
-    d.label("Metal2", g_out, (n2 + p1) / 2, y0 + wf + 1.8)
+    yb = y0 + wf + 1.2
+    for m in ("Metal2", "Metal3", "Metal4"):
+        d.box(m, n1, yb, p2, yb + OUT_H)
+    for v in ("Via2", "Via3"):
+        via_array(d, v, n1, yb, p2, yb + OUT_H)
+    d.label("Metal4", g_out, (p1 + p2) / 2, yb + OUT_H / 2)
     return (n1, n2), (p1, p2)
 
 
@@ -416,24 +474,73 @@ def draw_shdrv_out(ly):
     top = ly.create_cell("shdrv_out")
     d = Drawer(ly, top)
     wf1 = math.ceil(max(G1N_W / G1N_NG, G1P_W / G1P_NG) / 0.005) * 0.005
-    y1 = 2.0
-    y2 = y1 + wf1 + 2.4 + 2.0 + 2.0
+    y1 = 2.2
+    y2 = y1 + wf1 + 1.2 + OUT_H + 2.0 + 2.2
     n_1, p_1 = inverter(d, G1N_W, G1N_L, G1N_NG, G1P_W, G1P_L, G1P_NG, y1, "y1", "g1")
     n_2, p_2 = inverter(d, G2N_W, G2N_L, G2N_NG, G2P_W, G2P_L, G2P_NG, y2, "y2", "g2")
-    # Metal3 straps between the rows' source buses, every 10 um
+    # Metal5 + TopMetal1 ties between the rows' supply buses, 2 um apart
+    ties = {}
     for net, (a, b) in (("vss", (max(n_1[0], n_2[0]), min(n_1[1], n_2[1]))),
                         ("vdrv", (max(p_1[0], p_2[0]), min(p_1[1], p_2[1])))):
         n = max(1, int((b - a) / 10.0))
         pitch = (b - a) / n
+        h = TIE_W / 2
+        ties[net] = []
         for i in range(n):
             xc = round((a + (i + 0.5) * pitch) / 0.05) * 0.05
-            d.box("Metal3", xc - 1.0, y1 - 2.0, xc + 1.0, y2 - 0.6)
-            for yb in (y1 - 1.3, y2 - 1.3):
-                d.pcell("via_stack", {"vn_columns": 4, "vn_rows": 2,
-                                      "b_layer": "Metal1", "t_layer": "Metal3"}, xc, yb)
+            ties[net].append((xc - h, xc + h))
+            for m in ("Metal5", "TopMetal1"):
+                d.box(m, xc - h, y1 - 2.2, xc + h, y2 - 2.2 + SUP_H)
             if i == 0:
-                d.label("Metal3", net, xc, (y1 + y2) / 2)
+                d.label("TopMetal1", net, xc, (y1 + y2) / 2)
+    report_straps(ties, {"vss": (n_1, n_2), "vdrv": (p_1, p_2)})
     return top
+
+
+def stack_density(i, strips):
+    """Peak mA/um on each metal of a strap: strips are (metal, width um);
+    current divides by sheet conductance."""
+    g = sum(w / RSQ[m] for m, w in strips)
+    return {m: i / RSQ[m] / g for m, w in strips}
+
+
+def report_straps(ties, rows):
+    """Q8: each strap's peak current density on its most loaded metal.
+
+    A drain column carries its two fingers' share; the output bus half the
+    edge each way from its pin; a supply bus, from each tie, the sources
+    nearer to that tie than to the next (the ties feed the rows); a tie the
+    whole share of its row's sources.
+    """
+    col_p = 2 * I_PK / min(G1P_NG, G2P_NG)
+    col_n = 2 * I_PK / min(G1N_NG, G2N_NG)
+    d = {
+        "PMOS drain column": stack_density(col_p, [(m, DCOL["pmosHV"]) for m in ("Metal2", "Metal3")]),
+        "NMOS drain column": stack_density(col_n, [(m, DCOL["nmosHV"]) for m in ("Metal2", "Metal3")]),
+        "output bus": stack_density(I_PK / 2, [(m, OUT_H) for m in ("Metal2", "Metal3", "Metal4")]),
+    }
+    bus = [(m, 1.4) for m in ("Metal1", "Metal2", "Metal3", "Metal4")] + \
+          [("Metal5", SUP_H), ("TopMetal1", SUP_H)]
+    for net, segs in rows.items():
+        i_bus, share = 0.0, 0.0
+        edges = sorted(ties[net])
+        for x1, x2 in segs:                          # one row's sources, I_PK in all
+            cuts = [x1] + [(edges[k][1] + edges[k + 1][0]) / 2 for k in range(len(edges) - 1)] + [x2]
+            for k, (t1, t2) in enumerate(edges):
+                lo, hi = max(cuts[k], x1), min(cuts[k + 1], x2)
+                i_bus = max(i_bus, I_PK * max(t1 - lo, hi - t2, 0.0) / (x2 - x1))
+                share = max(share, (hi - lo) / (x2 - x1))
+        d["%s supply bus" % net] = stack_density(i_bus, bus)
+        w = min(t2 - t1 for t1, t2 in ties[net])
+        d["%s tie" % net] = stack_density(share * I_PK, [("Metal5", w), ("TopMetal1", w)])
+    thin = {k: max(v for m, v in dd.items() if m in THIN) for k, dd in d.items()}
+    tm1 = {k: dd["TopMetal1"] for k, dd in d.items() if "TopMetal1" in dd}
+    worst = max(thin, key=thin.get)
+    print("shdrv_out straps at %.0f mA an edge, peak mA/um on Metal1..Metal5: %s; on TopMetal1: %s"
+          % (I_PK, ", ".join("%s %.2f" % kv for kv in thin.items()),
+             ", ".join("%s %.2f" % kv for kv in tm1.items())))
+    print("shdrv_out: narrowest strap %s, %.2f mA/um peak (TopMetal1 at most %.2f mA/um)"
+          % (worst, thin[worst], max(tm1.values())))
 
 
 def main():

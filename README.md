@@ -92,7 +92,7 @@ minutes on 8 cores for `.ci/run`, build included), signoff/core.toml passes the 
 clean and LVS matched, with the held-open swing and G-line rise above. All four planted faults are caught in that run: the iref
 path switch on the wrong enable fails pd_analog, Cs drawn at Cf's size fails model_fit, auto-zero
 released a clock late fails the logic bench, and a missing storage-node via fails LVS.
-pixel2 measures 24.0 x 30.1 um and shdrv_out 93.7 x 31.1 um. One column carries about 0.25 mm2 of
+pixel2 measures 24.0 x 30.1 um and shdrv_out 93.7 x 36.9 um. One column carries about 0.25 mm2 of
 MIM: 0.236 mm2 of supply decoupling (42 plates of 75 x 75 um), 0.013 mm2 in the 128 rows' C1 and
 CD, 0.003 mm2 in the CDS capacitors. doc/review.md gives the runs behind each design-review finding,
 doc/crossings.md the corner crossings, and doc/failures.md every failure met and its fix.
@@ -108,7 +108,10 @@ make test        # builds from source, runs the measurement tests, then signoff 
 
 `make BENCH CORNER=NAME` runs one bench at one corner, for example `make cds CORNER=fast_hot`, into
 build/signoff/miyal.sim.BENCH or the folder given as OUT=FOLDER. `make layout` draws the core into
-build/layout/.
+build/layout/ and prints pixel2's aperture and shield figures (layout/figures.py), the spacing of its
+n-well ring, and the driver straps' peak current density. `python3 layout/diffusion.py
+build/layout/pixel2.gds` estimates the share of a photodiode's charge that the n+ on sn collects
+through the substrate (doc/failures.md 4.7).
 
 `make plots RUN=FOLDERS` redraws the plots in doc/ (shutter response, CDS transfer, wake-up and the
 drawn core) from the data of one or more run folders of one commit, and `make datasheet RUN=FOLDERS`

@@ -383,6 +383,49 @@ The vdrv and vss straps of shdrv_out fell off the 5 nm grid; they are snapped no
 ### 4.4 Gate notch
 A finger width off the grid left a notch in the gate poly; the gate bar now overlaps the fingers.
 
+### 4.5 Photodiode under Metal1 (Q1)
+The kit's dantenna PCell fills its junction with contacts and Metal1, and pixel2 put a Metal1 box
+over it: the photodiode saw no light, while most of the switch strip had no metal over it. The
+junction is now drawn from the kit's layers (Activ under the diode marker Recog 99/31, outside the
+n-well, no SalBlock) with 20 contacts along its edge and a Metal1 ring outside it, and LVS still
+finds dantenna 5 x 5 um. 96.4 % of each junction is free of metal (Metal1 to TopMetal2), and a
+TopMetal2 shield on vss covers all else: transistor actives and MIM plates 100 % under Metal5,
+TopMetal1 or TopMetal2 (86.7 % before, 0 % free over the junctions). The shield and the ring add
+2.0 fF to pd's extracted wiring (5.4 to 7.3 fF; Cd about 76.7 fF in all at the reset level, with
+the 55 fF MIM and the junction's 14.4 fF) and 1.6 fF to sn. Open: the junction stays silicided,
+which is opaque; the kit's LVS drops a diode under SalBlock from recognition.
+
+### 4.6 A geometry figure that reads no netlist
+signoff refused the first figures of the core_optics bench: a command bench on a cell must read
+$SIGNOFF_NETLIST. layout/figures.py now checks that the junctions it counts are the extracted
+dantenna devices (their number, and each area within 1 %) and prints pd's extracted wiring.
+
+### 4.7 Substrate charge on sn (P10), an estimate
+Light absorbed below the aperture diffuses in the p-substrate to any n+ junction; MK's two (on sn,
+2.7 um2) are 12.2 um from the junction's edge. A vdd n-well ring now encloses MK and MS: it joins
+the strip's well, which starts 3.1 um from the aperture, and ends 0.65 um from MK. The estimate
+(layout/diffusion.py on the drawn GDS) solves steady electron diffusion on a 0.5 um grid lit
+through photodiode 0, with every depleted volume a sink (n+ 0.2 um and n-well 1.5 um deep, each
+with 1.5 um of depletion at about 3 V in a 1e15 cm-3 substrate), reflecting surface, sides and a
+bottom at 40 um, and a 100 um diffusion length (far longer than the pixel, so geometry decides). MK's
+charge as a share of pd's, without the ring and with it: 0.34 % and 0.08 % for light absorbed in
+1.5 um (550 nm); 6.0 % and 1.6 % for 18 um (850 nm). Over depletion 0.8 um, bottom 80 um and a 30 um
+diffusion length the ring's figures stay within 0.06 to 0.13 % and 1.1 to 1.9 %. So the ring cuts
+MK's share about four times; for green light it is far under the 1 % leak budget, for near infrared
+it stays above it. These rest on the assumed depths and boundaries, not on kit data, and light
+on the aperture only (the shield's gaps are not modelled).
+
+### 4.8 Driver straps (Q8)
+The first shdrv_out took an edge's peak (about 50 mA) on a 1.2 um Metal2 output bus, 42 mA/um, and
+on 0.29 um Metal2 drain columns, 1.4 mA (4.8 mA/um). Now drain columns are Metal2 + Metal3, 1.0 um
+(PMOS) and 1.6 um (NMOS); output buses Metal2 to Metal4, 4 um, with the pin over the PMOS's middle;
+supply buses Metal1 to Metal4 under Metal5 + TopMetal1; Metal5 + TopMetal1 ties between the rows.
+At 50 mA for each final device the densest thin-metal strap is the NMOS drain column, 3.1 mA/um
+(G1's NMOS has 10 fingers), and the densest TopMetal1 the vss tie, 13.8 mA/um; the core_driver
+bench, with a stiff vdrv, draws up to 136 mA (2.7 times these). The first ties, 8.5 um wide, raised
+g1's extracted wiring from 91 to 182 fF (g1 to vdrv 48 to 109 fF, over row 1's columns); 3 um ties
+and two-metal columns leave g1 138 fF and g2 149 fF (101 fF before).
+
 
 ## 5. Model
 
