@@ -298,10 +298,9 @@ def report_pixel2(ly, top, marks):
     d_ap, d_well_ap, d_well_n = [], [], []
     enclosed = True
     for a in marks["aperture"]:
-        near = min(marks["n+ on sn"], key=lambda n: math.hypot(
-            max(n.left - a.right, 0, a.left - n.right), max(n.bottom - a.top, 0, a.bottom - n.top)))
-        d_ap.append(math.hypot(max(near.left - a.right, 0, a.left - near.right),
-                               max(near.bottom - a.top, 0, a.bottom - near.top)))
+        d_ap.append(min(math.hypot(max(n.left - a.right, 0, a.left - n.right),
+                                   max(n.bottom - a.top, 0, a.bottom - n.top))
+                        for n in marks["n+ on sn"]))
         d_well_ap.append(gap(well, a, ly.dbu))
         d_well_n.append(min(gap(well, n, ly.dbu) for n in marks["n+ on sn"]))
         lit = field.interacting(pya.Region(a.to_itype(ly.dbu)))

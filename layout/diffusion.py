@@ -14,7 +14,7 @@
 import sys
 
 import numpy as np
-from scipy import sparse
+from scipy import ndimage, sparse
 from scipy.sparse import linalg
 
 import figures
@@ -28,13 +28,13 @@ ABSORB = {"550nm": 1.5, "850nm": 18.0}   # absorption depth in silicon, um
 NWELL, ACTIV, PSD, DIODE = (31, 0), (1, 0), (14, 0), (99, 31)
 
 
-def raster(polys, nx, ny):
+def raster(polys, unit, nx, ny):
     """Manhattan polygons on the H grid (cell centres), boolean [ny, nx]."""
     xs = (np.arange(nx) + 0.5) * H
     ys = (np.arange(ny) + 0.5) * H
     m = np.zeros((ny, nx), dtype=np.int32)
     for poly in polys:
-        pts = [(x * UNIT, y * UNIT) for x, y in poly]
+        pts = [(x * unit, y * unit) for x, y in poly]
         area2 = sum(x1 * y2 - x2 * y1 for (x1, y1), (x2, y2) in zip(pts, pts[1:] + pts[:1]))
         sign = 1 if area2 > 0 else -1
         for (x1, y1), (x2, y2) in zip(pts, pts[1:] + pts[:1]):
@@ -47,24 +47,22 @@ def raster(polys, nx, ny):
 
 
 def solve(gds, lam):
-    global UNIT
-    cells, UNIT = figures.read_gds(gds)
+    """Shares of the generated charge reaching pd0 (1), MK (2) and all else (3)."""
+    cells, unit = figures.read_gds(gds)
     shapes = figures.flatten(cells)
     allp = [p for k in (NWELL, ACTIV, PSD, DIODE) for p in shapes.get(k, [])]
-    xmax = max(x for p in allp for x, _ in p) * UNIT
-    ymax = max(y for p in allp for _, y in p) * UNIT
+    xmax = max(x for p in allp for x, _ in p) * unit
+    ymax = max(y for p in allp for _, y in p) * unit
     nx, ny, nz = int(np.ceil(xmax / H)), int(np.ceil(ymax / H)), int(DEPTH / H)
-    well = raster(shapes.get(NWELL, []), nx, ny)
-    nplus = raster(shapes.get(ACTIV, []), nx, ny) & ~raster(shapes.get(PSD, []), nx, ny) & ~well
+    well = raster(shapes.get(NWELL, []), unit, nx, ny)
+    nplus = raster(shapes.get(ACTIV, []), unit, nx, ny) & ~raster(shapes.get(PSD, []), unit, nx, ny) & ~well
     markers = shapes[DIODE]
-    pd = [raster([m], nx, ny) & nplus for m in markers]
+    pd = [raster([m], unit, nx, ny) & nplus for m in markers]
     lit = pd[0]                                        # light on photodiode 0
     other = nplus & ~np.any(pd, axis=0)                # MK and MS junctions
-    # MK: the n+ pieces nearest to each photodiode's side (left of MS)
-    from scipy import ndimage
+    # MK: the two n+ pieces nearest the left edge (MS lies right of them)
     lab, n = ndimage.label(other)
     cx = [np.mean(np.nonzero(lab == i + 1)[1]) for i in range(n)]
-    cy = [np.mean(np.nonzero(lab == i + 1)[0]) for i in range(n)]
     order = sorted(range(n), key=lambda i: cx[i])
     mk = np.zeros_like(other)
     for i in order[:2]:                                # the two leftmost: MK0, MK1
@@ -118,8 +116,9 @@ def solve(gds, lam):
 def main(argv):
     for name, lam in ABSORB.items():
         got = solve(argv[1], lam)
-        print("%s: pd %.4g, MK (n+ on sn) %.3g %%, wells and other n+ %.4g, recombined %.3g"
-              % (name, got[1], 100 * got[2], got[3], 1 - sum(got.values())))
+        print("%s: of the charge generated, pd %.3g, wells and other n+ %.3g, recombined %.3g; "
+              "MK (n+ on sn) %.3g %% of pd's" % (name, got[1], got[3], 1 - sum(got.values()),
+                                                 100 * got[2] / got[1]))
 
 
 if __name__ == "__main__":
