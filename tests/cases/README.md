@@ -9,3 +9,7 @@ negative, swapped or carry an unknown device on purpose. The `gate_*` files are 
 netlists and a five-cell Liberty file in the kit's form, for flow/gate_check.py
 (tests/test_gate_check.py states each answer). tests/fixtures would hold files taken from
 elsewhere; there are none.
+
+`pixel2_netlist*.spice` are typed netlists for layout/figures.py's check that the junctions it
+counts are the extracted photodiodes (tests/test_layout_figures.py): two 5 x 5 um dantenna with
+5 fF of wiring on pd0, and a variant with one diode at 4 x 5 um.
