@@ -177,9 +177,12 @@ periods, and that restart is included in the wake-up figure of section 5. From a
 the clock stopped, the frame's first phase begins with the third clock edge.
 
 The logic bench (tb/seq_tb.sv, around the model) checks these rules: a start at every clock of a
-frame, a start held high, a start across reset release, a start glitch, bias_clks of 0, 1 and 255,
-hold changes while idle and in a frame, a reset in mid-frame, and the clock stopped and restarted
-while idle, at a frame's end, at reset release and at a hold change.
+frame, a start 1 ns before and 1 ns after the end of a frame's first clock period, a start held
+high, a start across reset release, a start glitch, bias_clks of 0, 1 and 255, hold changes while
+idle and in a frame, a reset in mid-frame, the clock stopped and restarted while idle, at a frame's
+end, at reset release and at a hold change, and the storage resets' release at the sixth clock edge
+after rst_n rises. The flow script checks that the clock gate's enable in the routed netlist comes
+from a flop of its own clock.
 
 ## 4. Electrical characteristics
 
@@ -248,7 +251,8 @@ Configuration signoff/miyal.toml:
 <!-- end generated results -->
 
 The shutter response below is the stored charge of each live pixel as a 20 ps light pulse is swept
-across the 0.7 ns command window, in percent of a pixel held open for the same pulse. The two pixels'
+across the 0.7 ns command window, in percent of the held-open reference of section 3.1, which
+closes through the same G2 edge. The two pixels'
 curves coincide, because the drawn pair is a mirror image and extracts symmetrically; mismatch
 appears only in the pair-match rows.
 
@@ -346,6 +350,26 @@ The drawn core is shown below.
 
 ![Drawn core: pixel2 and shdrv_out](doc/core_layout.png)
 
+Light reaches the pixel only through the photodiode's aperture. The junction (5 x 5 um of n+ active
+under the kit's diode marker) has no metal over it except the small Metal1 tabs of the 20 contacts
+along its edge, which a Metal1 ring joins. A TopMetal2 plate at vss covers the rest of the pixel
+pair: the switch strip, the storage nodes, C1, MR, the followers and the row selects. Each aperture
+is open towards the cell's left edge, where the kit's 2 um minimum TopMetal2 width leaves no room
+for the shield; in an array the next column's shield closes it. An n-well ring at vdd encloses MK
+and MS, between the aperture and every n+ junction on the storage node. layout/figures.py reads the
+written GDS and the extracted netlist and prints the figures below, which signoff/core.toml holds as
+rows (pd_aperture at least 80 %, pixel_shield at least 95 %).
+
+| figure | counts | value |
+|---|---|---|
+| pd_free_pct | junction area (n+ active under the diode marker) with no Metal1 to TopMetal2 over it | 96.42 % |
+| shield_pct | transistor active and MIM plate area of the pixel under Metal5, TopMetal1 or TopMetal2 | 100 % |
+| aperture to the nearest n+ on sn (MK) | | 12.23 um |
+
+The driver's outputs and supplies are strapped on Metal2 to TopMetal1 for the 50 mA edge current;
+the narrowest strap, an NMOS drain column, carries 3.12 mA/um at that peak (layout/core.py prints
+it, with the strap resistances in its comments).
+
 ## 7. Oxide stress at 3.6 V
 
 The process specification rates the sg13_hv gate oxide for 3.3 V. At fast_hot vdd and vdrv are
@@ -385,5 +409,10 @@ signoff/pending lists every row not met, with its figure. In plain terms:
   model, with its typical fit, finds no response either (doc/model.md). Of three recorded driver
   attempts the best, not kept, opened M2 for a 46.6 % peak; the pixel switches themselves need
   about 300 ps (doc/failures.md 2.14). The stretch gates nothing.
-- Light between the window's close and drn's fall leaves 1.3 to 1.5 % of a held-open pixel in the
-  store (section 3.1); no row covers that interval.
+- The photodiode's junction keeps its silicide, because the kit's LVS no longer recognises the
+  antenna diode under a silicide block. A junction for optical use needs the block, so the drawn
+  aperture's response to light is not characterised (section 6 describes the aperture).
+- Light that reaches the substrate a few um from the aperture diffuses to the n+ junctions on the
+  storage node. The vdd n-well ring around them cuts that share about four times, to an estimated
+  0.08 % of the photodiode's charge at 550 nm, but to 1.6 % at 850 nm, above the 1 % leak limit
+  (doc/failures.md 4.7, an estimate from a diffusion model, not a simulation of the kit).

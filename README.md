@@ -119,7 +119,8 @@ rewrites the generated tables of DATASHEET.md and of section 2 here from their f
 to the whole run's build/signoff/miyal and build/signoff/core. Every run folder made through make
 holds a RUN file with its commit and date, which each plot and table names.
 
-`make logic` runs the Icarus reset test and the logic bench. `make flow` runs the stock OpenROAD
+`make logic` runs the Icarus reset test and the logic bench, and fails when either reports an
+unknown output or a failure. `make flow` runs the stock OpenROAD
 flow on the sequencer into build/flow and prints its slack and violations; `make seqnet` turns its
 result into build/seq/seq.sp for ngspice (part of `make build`). `make model-long` runs the model's
 long records (doc/model.md), and `make ghost` the recorded run of an exposure during read-out.
