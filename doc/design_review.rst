@@ -6,8 +6,9 @@ Design review
 =============
 
 The plan was reviewed twice before circuit work, by reading the requirements and the plan and
-working concrete cases through them, and twice more after the first channel landed: once against
-the landed netlists and benches, with short runs, and once against the revised plan, by reading it without runs. Each
+working concrete cases through them. After the first channel landed it was reviewed against the
+landed netlists and benches with short runs, and the revised plan by reading it without runs; the
+third landing was measured again in the same way, and the plan revised for it read once more. Each
 case below held, changed the plan, and has a test or run in the project, or is listed in
 signoff/pending with the rule that the coming work must meet. Results of those runs are in
 doc/review.md.
@@ -259,3 +260,154 @@ The plan as revised for L1 to L8 was read again, without runs. P1 concerns the s
      - Both window edges come from rising commands through identical first stages; taper B
        takes drn for M2's opening.
      - recorded shutter run at fast_hot with the commands at 3.0 V
+
+5. Review of the third landing
+------------------------------
+
+The landed channel was measured again as it stands, and its waveforms, netlists and layout were
+read beside short runs of the review's own. The table lists each fault with its severity, the fix,
+and the test or run that covers it. Q6 and Q7 come with later parts and stand in signoff/pending
+with the review's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The drawn photodiode lay wholly under Metal1 (the antenna-diode device fully contacted),
+       while 64 % of the switch strip and half of M2's storage-side end had no metal over them.
+     - high
+     - The photodiode is drawn from the kit's layers as an aperture: no metal over the junction,
+       contacts only along its edge. A TopMetal2 plate at vss shields the rest of the pixel pair.
+       The junction keeps its silicide, because the kit's LVS drops the diode under a silicide
+       block; that is listed in signoff/pending.
+     - core.toml rows pd_aperture (at least 80 %) and pixel_shield (at least 95 %) from
+       layout/figures.py; planted fault pixel_metal_plate; shutter and cds at tt on the new
+       extraction
+   * - Q2
+     - model_fit was met only against the model bench's own short deck; against the cds bench the
+       model missed by 1.785 % of full scale at fast_hot, because the window pedestal came from
+       different G-line edges.
+     - high
+     - The window pedestal is fitted from the channel's own G-line drive and column, and
+       fit_err_pct compares the model with the transistors on the cds bench's light and levels.
+     - model bench at every corner; a 21-level comparison with the cds bench at fast_hot
+       (doc/model.md)
+   * - Q3
+     - The model's window timing was the typical corner's at every corner (slow_hot: 0.729 ns and
+       97.3 % against 0.847 ns and 86.0 %).
+     - medium
+     - The edge times and swallow limits are fitted per corner from the channel's driver and
+       column.
+     - model bench prints its FWHM and peak beside the transistors' at each corner
+   * - Q4
+     - The shutter bench read the store while pd still floated after the close; light after the
+       close coupled into sn through M2 and read as a 1.3 to 1.5 % tail.
+     - medium
+     - Every shutter bench reads 3.2 ns after drn's fall (shutter_leak 8 ns after the close), once
+       M1 has returned and pd has settled; the datasheet's command rule is restated.
+     - shutter benches print read_after_m1_ns and pd_unsettled_mv; recorded run of the read
+       instant (doc/failures.md 1.15)
+   * - Q5
+     - The held-open reference skipped M2's closing kick, so the peak row read 100.3 % at tt
+       against 96.6 % with a reference that closes.
+     - high
+     - The reference closes through the same G2 edge as the sweep (a 3 ns window, its pulse 1 ns
+       after the opening); the kick's dependence on the stored level is printed.
+     - shutter bench at every corner (peak row, kick_diff_pct)
+   * - Q6
+     - seq_leak was recorded out of reach, but a header-switched sequencer reaches it (0.21 to
+       0.32 uA by estimate).
+     - medium
+     - A power-gated sequencer with always-on start capture, clock request and isolation.
+     - not built yet; signoff/pending row Q6
+   * - Q7
+     - The 0.3 ns stretch was recorded out of reach without trying a G2 pulse formed at the line
+       or faster pixel switches.
+     - medium
+     - G2's pulse formed at the line, faster last taper stages, wider M1 and M2.
+     - not built yet; signoff/pending row Q7
+   * - Q8
+     - The driver's Metal2 output bus carried about 50 mA at the G1 edge, 42 mA/um.
+     - medium
+     - Outputs and supplies of shdrv_out strapped on Metal2 to TopMetal1, sized for the peak.
+     - layout/core.py prints the narrowest strap's peak current density; core.toml row
+       driver_rise
+   * - Q9
+     - Frame 1 read 0.51 mV below frame 2 at slow_cold, and vbn dipped to -0.26 V at every bias
+       turn-on.
+     - medium
+     - The offset came from the exposures, not the read-out: the driver's first window after the
+       operating point was 1.9 ps later, and the pulses sat on the response's flank. The pulses
+       now sit at the peak after a dark window. vbn's and the OTA's clamps let go once vbnc is
+       down.
+     - wake bench prints frame_diff_mv and bias_low_v at both slow corners (doc/failures.md 1.16
+       and 3.9)
+   * - Q10
+     - The 10 kohm behind vref and the IREF generator were counted as noiseless.
+     - medium
+     - The model bench counts both in its noise breakdown.
+     - model bench noise breakdown at 85 C (row dr_db)
+   * - Q11
+     - The logic bench missed a one-flop reset release and a late start in a frame's first clock
+       period; no bench caught a clock-gate enable from clk_req; make logic exited 0 on failures.
+     - medium
+     - Bench cases for both, a structural check of the gate's enable in the flow script, and
+       make logic fails on failures.
+     - logic bench; row clock_gate_enable; planted faults reset_sync_one_flop,
+       start_ack_half_clock and clock_gate_async_enable
+
+6. Review of the plan revised for Q1 to Q11
+-------------------------------------------
+
+The revised plan was read again by hand. P6 to P9 come with the window and the power-gated
+sequencer and stand in signoff/pending with the review's figures; P10 is answered with the
+aperture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P6
+     - With G2's final NMOS and PMOS driven from different tapers, nothing drives G2 while both
+       commands are low, and its leakage turns M2 on while armed (1.87 % leak at slow_hot).
+     - high
+     - A second pull-up from drn's taper holds G2 high while drn is low.
+     - not built yet; signoff/pending row P6
+   * - P7
+     - Turning the NMOS off while the PMOS turns on makes them fight at the close (92 mA against
+       120 mA at slow_hot) and draws 15 to 25 pC an edge.
+     - medium
+     - Break before make: the NMOS turns off one stage before the PMOS turns on.
+     - not built yet; signoff/pending row P7
+   * - P8
+     - Isolation clamps at other than the core's idle levels bring back the follower-drain kick
+       (INL 1.6 %) and drop the held bias at power-up.
+     - medium
+     - The clamps hold exactly the levels the core leaves idle.
+     - not built yet; signoff/pending row P8
+   * - P9
+     - A core powered up through rst_n erases the stored exposure and can wake with start_ack
+       high; the reset and synchroniser add about 80 ns to the wake budget.
+     - high
+     - An always-on power-on reset into IDLE, clamps on every core-to-always-on signal, always-on
+       synchronisers.
+     - not built yet; signoff/pending row P9
+   * - P10
+     - Light in the substrate diffuses to the n+ junctions on sn, an estimated 0.5 to 1 % of pd's
+       charge, which no bench sees.
+     - medium
+     - An n-well ring at vdd between the aperture and every n+ on sn; the layout script prints
+       the spacing.
+     - layout/figures.py spacing; estimate layout/diffusion.py (doc/failures.md 4.7): 0.08 % at
+       550 nm, 1.6 % at 850 nm, the latter listed in signoff/pending

@@ -191,7 +191,8 @@ frame begin one frame. An edge while rst_n is low is ignored, and a start held h
 release begins nothing; an edge after the release begins a frame when the arming after reset ends.
 A start held high begins one frame. No window may open while busy is high: an exposure during a
 read-out may spoil that frame (its next dark frame reads clean; doc/review.md, L6). The logic
-bench (tb/seq_tb.sv) checks these rules.
+bench (tb/seq_tb.sv) checks these rules, with start edges 1 ns either side of the end of a frame's
+first clock period.
 
 ## 7. Tree
 
@@ -201,9 +202,9 @@ bench (tb/seq_tb.sv) checks these rules.
 | rtl/seq.sv | sequencer |
 | tb/ | the logic bench around the model (seq_tb.sv) and the Icarus reset test |
 | model/ | the real-number model (miyal.sv) and its command bench: block decks, fit, long records |
-| flow/ | the stock OpenROAD flow of the sequencer, its timing script and the netlist for ngspice |
+| flow/ | the stock OpenROAD flow of the sequencer, its timing script, the clock-gate enable check and the netlist for ngspice |
 | benches/ | ngspice decks, one a bench; the bench-side clock source and d_cosim wrappers |
-| layout/ | core.py draws pixel2 and shdrv_out; core_png.py and core_size.py picture and measure them |
+| layout/ | core.py draws pixel2 and shdrv_out; figures.py prints the aperture and shield figures; diffusion.py estimates the substrate charge on sn; core_png.py and core_size.py picture and measure the cells |
 | meas/ | measurement scripts run after the decks, with tests in tests/ |
 | report/ | the datasheet's plots and generated tables from a run folder (make plots, make datasheet) |
 | signoff/ | miyal.toml (the channel), core.toml (the drawn core), locked limits, the pending list |
