@@ -188,6 +188,27 @@ def fit_transfer(records, times, vrst):
     }
 
 
+def level_charges(nlev, istep, texp):
+    """Light of each of nlev levels as benches/cds.sp draws it: 10 k/(nlev - 1)
+    istep for texp (the dark level first)."""
+    if nlev < 2 or not istep > 0 or not texp > 0:
+        raise FitError(f"light: {nlev} levels of {istep:.3g} A for {texp:.3g} s")
+    return np.array([10 * k / (nlev - 1) * istep * texp for k in range(nlev)])
+
+
+def signal_pedestal(records, charges, c_share):
+    """ped_sig: the stored drop per volt of shared light, less 1, by a least-
+    squares line over the levels. M2's closing kick falls as the signal
+    grows (design review Q5), so the store drops by more than the light's
+    charge over C1 + Cd."""
+    x = np.asarray(charges, dtype=float) / c_share
+    y = drops(records) - drops(records)[0]
+    if len(x) != len(y):
+        raise FitError("the light and the levels differ in number")
+    slope = polyfit(x, y, 1, "signal pedestal")[1]
+    return float(slope - 1)
+
+
 def drops(records):
     """Stored drop of each level over the window (before less after)."""
     return np.array([r["before"] - r["after"] for r in records])
@@ -270,7 +291,8 @@ def spice_number(text):
 
 # Blocks by the first instance name of a device's path in the noise deck
 GROUPS = {"xpix": "follower", "xims": "follower", "ximrs": "follower", "xsrc": "follower",
-          "xbias": "bias", "xcds": "cds", "xload": "load", "xrp": "check"}
+          "xbias": "bias", "xcds": "cds", "xload": "load", "xrp": "check",
+          "xgen": "iref", "rvref": "vref"}
 
 
 def device_totals(names):
@@ -287,12 +309,13 @@ def device_totals(names):
 
 
 def group_of(device):
-    """'onoise_n.xcds.xamp.xm1.nsg13_hv_nmos' -> 'ota'."""
+    """'onoise_n.xcds.xamp.xm1.nsg13_hv_nmos' -> 'ota', 'onoise_rvref' -> 'vref'."""
     body = device[len("onoise_"):]
     path = body.split(".")
-    if len(path) < 2:
+    if not body or not all(path):
         raise FitError(f"noise device '{device}' names no instance")
-    first = path[1]
+    # a device of the deck's own top level has no path: 'onoise_rvref'
+    first = path[1] if len(path) > 1 else path[0]
     if first == "xcds" and len(path) > 2 and path[2] == "xamp":
         return "ota"
     if first not in GROUPS:
@@ -363,3 +386,181 @@ def dr_db(noise_rms, full_scale=FULL_SCALE):
     if not noise_rms > 0:
         raise FitError("the total noise is not positive")
     return 20 * math.log10(full_scale / noise_rms)
+
+
+# ---- window timing ----------------------------------------------------------------
+
+# s, centroid of benches/light.inc's pulse after its start (2 ps ramps, 20 ps)
+LIGHT_CENTROID = 11e-12
+
+
+def crossing(time, signal, level, rising, after=-math.inf, name="signal"):
+    """First time after `after` at which signal crosses level upwards
+    (rising) or downwards, linear between points."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    keep = time >= after
+    t, s = time[keep], signal[keep]
+    if len(t) < 2:
+        raise FitError(f"{name}: no points after {after:.4e} s")
+    if rising:
+        hits = np.nonzero((s[:-1] < level) & (s[1:] >= level))[0]
+    else:
+        hits = np.nonzero((s[:-1] > level) & (s[1:] <= level))[0]
+    if len(hits) == 0:
+        way = "rises" if rising else "falls"
+        raise FitError(f"{name} never {way} through {level:.4g} after {after:.4e} s")
+    i = hits[0]
+    return float(t[i] + (level - s[i]) * (t[i + 1] - t[i]) / (s[i + 1] - s[i]))
+
+
+def edge_times(time, g1, g2, vlevel, topen, tw, tdrain, name="dark run"):
+    """The model's switch edges from the far-row G lines of a dark run: each
+    line through M1's threshold level (the reference copy's gate), from the
+    start of its command's edge. M1 turns off as G1 rises, M2 on as G2 falls,
+    M2 off as G2 rises after shut's command, M1 on as G1 falls after drn's."""
+    if not topen < topen + tw < tdrain:
+        raise FitError(f"{name}: command times out of order")
+    t_m1_off = crossing(time, g1, vlevel, True, topen, name + ": G1") - topen
+    t_m2_on = crossing(time, g2, vlevel, False, topen, name + ": G2") - topen
+    t_m2_off = crossing(time, g2, vlevel, True, topen + tw, name + ": G2") - (topen + tw)
+    t_m1_on = crossing(time, g1, vlevel, False, tdrain, name + ": G1") - tdrain
+    return {"t_m1_off": t_m1_off, "t_m2_on": t_m2_on, "t_m2_off": t_m2_off, "t_m1_on": t_m1_on}
+
+
+def half_time(time, signal, t_light, start, final, name="signal"):
+    """Time from the light's centroid until signal has gone half way from
+    start to final: ln 2 times the time constant of a first-order settling."""
+    if start == final:
+        raise FitError(f"{name}: no step to settle")
+    level = start + 0.5 * (final - start)
+    at = crossing(time, signal, level, final > start, t_light, name)
+    return at - (t_light + LIGHT_CENTROID)
+
+
+def drain_tau(time, pd, t_light, name="drain run"):
+    """Large-signal tau1: a full-scale pulse on pd with M1 on drains back to
+    the level pd held before it; half of its lowest excess is gone after
+    ln 2 tau1."""
+    rest = sample(time, pd, t_light - 5e-12, name)
+    during = (np.asarray(time) >= t_light) & (np.asarray(time) <= t_light + 60e-12)
+    if not np.any(during):
+        raise FitError(f"{name}: no points during the light")
+    low = float(np.min(np.asarray(pd)[during]))
+    if rest - low < 0.1:
+        raise FitError(f"{name}: the light moved pd by {rest - low:.3g} V only")
+    return half_time(time, pd, t_light, low, rest, name) / math.log(2)
+
+
+def share_tau(time, sn, t_light, t_end, name="held run"):
+    """Large-signal tau2: a full-scale pulse on pd with M2 on shares onto the
+    storage node, from its level before the light to its level at t_end;
+    half of that move takes ln 2 tau2."""
+    start = sample(time, sn, t_light - 5e-12, name)
+    final = sample(time, sn, t_end, name)
+    if start - final < 0.1:
+        raise FitError(f"{name}: the storage node moved by {start - final:.3g} V only")
+    return half_time(time, sn, t_light, start, final, name) / math.log(2)
+
+
+def swallow_limits(windows, lows, v_off, v_full):
+    """win_min: the command window at which G2's lowest far-row level just
+    reaches M2's threshold (v_off), win_full: at which it reaches v_full;
+    linear between the runs, whose lowest levels must fall as the window
+    grows and bracket both levels."""
+    windows = np.asarray(windows, dtype=float)
+    lows = np.asarray(lows, dtype=float)
+    if len(windows) != len(lows) or len(windows) < 2:
+        raise FitError("swallow: too few short-window runs")
+    order = np.argsort(windows)
+    windows, lows = windows[order], lows[order]
+    if np.any(np.diff(windows) <= 0) or np.any(np.diff(lows) >= 0):
+        raise FitError("swallow: G2's lowest level does not fall as the window grows")
+    if not v_full < v_off:
+        raise FitError("swallow: the full level lies above the threshold")
+    limits = []
+    for level in (v_off, v_full):
+        if not lows[-1] <= level <= lows[0]:
+            raise FitError(f"swallow: the runs do not bracket G2 at {level:.3g} V "
+                           f"({lows[0]:.3g} to {lows[-1]:.3g} V)")
+        # lows fall with the window: interpolate on the reversed arrays
+        limits.append(float(np.interp(level, lows[::-1], windows[::-1])))
+    return limits[0], limits[1]
+
+
+# ---- shutter response ---------------------------------------------------------------
+
+def half_points(times, response):
+    """Rising and falling half-level times, the peak's time and value of a
+    sampled response, linear between points; both ends must lie below half."""
+    times = np.asarray(times, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if len(times) != len(response) or len(times) < 3:
+        raise FitError("shutter: too few sweep points")
+    order = np.argsort(times)
+    times, response = times[order], response[order]
+    if np.any(np.diff(times) <= 0):
+        raise FitError("shutter: sweep points repeat a pulse time")
+    top = int(np.argmax(response))
+    peak = float(response[top])
+    if not peak > 0:
+        raise FitError("shutter: the response has no positive peak")
+    half = peak / 2
+    above = response >= half
+    if above[0] or above[-1]:
+        raise FitError("shutter: an end of the sweep lies above half")
+    first = int(np.argmax(above))
+    last = len(above) - 1 - int(np.argmax(above[::-1]))
+
+    def between(i, j):
+        return float(times[i] + (half - response[i]) * (times[j] - times[i]) / (response[j] - response[i]))
+
+    return between(first - 1, first), between(last, last + 1), float(times[top]), peak
+
+
+def refine_points(times, response, spacing, flat=0.01):
+    """Pulse times to add to a sampled response: beyond an end that lies at
+    or above half, either side of the half crossing inside an interval wider
+    than 2 spacing, and between the peak and its higher neighbour where that
+    lies over 2 spacing away and more than `flat` of the peak below it."""
+    times = np.asarray(times, dtype=float)
+    response = np.asarray(response, dtype=float)
+    order = np.argsort(times)
+    times, response = times[order], response[order]
+    top = int(np.argmax(response))
+    peak = response[top]
+    above = response >= peak / 2
+    new = []
+    if above[0]:
+        new.append(times[0] - 4 * spacing)
+    if above[-1]:
+        new.append(times[-1] + 4 * spacing)
+    if not above[0] and not above[-1]:
+        first = int(np.argmax(above))
+        last = len(above) - 1 - int(np.argmax(above[::-1]))
+        # a wide interval: two points either side of where the crossing lies
+        # on an exponential through its ends (the leading flank is M1's
+        # drain), or on a line where an end is not positive, kept inside it
+        for i, j in ((first - 1, first), (last, last + 1)):
+            if times[j] - times[i] > 2 * spacing * 1.01:
+                if response[i] > 0 and response[j] > 0:
+                    at = (math.log(peak / 2) - math.log(response[i])) / (math.log(response[j]) - math.log(response[i]))
+                else:
+                    at = (peak / 2 - response[i]) / (response[j] - response[i])
+                guess = times[i] + at * (times[j] - times[i])
+                for t in (guess - spacing / 2, guess + spacing / 2):
+                    new.append(min(max(t, times[i] + spacing / 4), times[j] - spacing / 4))
+    sides = [i for i in (top - 1, top + 1) if 0 <= i < len(times)]
+    if sides:
+        side = max(sides, key=lambda i: response[i])
+        if abs(times[side] - times[top]) > 2 * spacing * 1.01 and peak - response[side] > flat * peak:
+            new.append((times[side] + times[top]) / 2)
+    return sorted(set(round(t, 15) for t in new))
+
+
+def shutter_figures(times, response, held):
+    """FWHM (s) and peak (% of the held-open response) of one pixel."""
+    if not held > 0:
+        raise FitError("shutter: the held-open pixel shows no response")
+    rise, fall, _, peak = half_points(times, response)
+    return fall - rise, 100 * peak / held

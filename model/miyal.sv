@@ -17,7 +17,8 @@
 //   a light step dq on pd adds dq to q_pd (a 20 ps pulse, short against tau1)
 //   M1 off:          its channel charge lands on pd, q_pd += -ped_win (C1+Cd), and
 //                    M2 shares it like light: a dark window lifts the store by ped_win
-//   M2 off:          vsn = vsn(open) - q_sn/C1
+//   M2 off:          vsn = vsn(open) - q_sn/C1 - ped_sig (q_sn/C1 + ped_win): M2's
+//                    closing kick falls as the stored signal grows
 //   held (M2, MR off): dvsn/dt = droop0 + droop1 (vsn - vsn_rst)
 //   MR on:           vsn = vrst; on release vsn = vsn_rst = vrst + ped_mr
 //   bias_en rises:   every held store moves by kick0 + kick1 (vsn - vsn_rst)
@@ -56,6 +57,7 @@ module miyal_model (
   real vrst     = 3.05;       // V, reset line, vdd - 0.25
   real ped_mr   = 16.50e-3;   // V, MR's pedestal: storage level after a reset less vrst
   real ped_win  = 25.92e-3;   // V, storage change over a dark window (M1's and M2's channel charge)
+  real ped_sig  = 0.0;        // V/V, extra stored drop per volt of signal: M2's closing kick falls with it
   real c1       = 117.81e-15; // F, storage node with M2 off (caps.sp)
   real cd       = 84.37e-15;  // F, photodiode as M2 shares it (caps.sp, share less storage)
   real r1       = 1607.0;     // ohm, M1 on, at the reset level (caps.sp)
@@ -113,6 +115,7 @@ module miyal_model (
     void'($value$plusargs("vrst=%g", vrst));
     void'($value$plusargs("ped_mr=%g", ped_mr));
     void'($value$plusargs("ped_win=%g", ped_win));
+    void'($value$plusargs("ped_sig=%g", ped_sig));
     void'($value$plusargs("c1=%g", c1));
     void'($value$plusargs("cd=%g", cd));
     void'($value$plusargs("r1=%g", r1));
@@ -313,7 +316,7 @@ module miyal_model (
       m2_on = 1'b0;
       for (int i = 0; i < 2; i++) begin
         if (prst_n[i]) begin
-          v_sn[i] = v_sn[i] - q_sn[i] / c1;
+          v_sn[i] = v_sn[i] - q_sn[i] / c1 - ped_sig * (q_sn[i] / c1 + ped_win);
           // the share with pd and M2's opening leave kT/C1 in all, whatever the
           // armed level held: the sample's noise replaces the arming's
           if (noise != 0)

@@ -13,9 +13,10 @@
 *
 * The storage node of pixel 1 is driven by Vsn, the input of every analysis,
 * so MR, M2, MK and C1 make no noise here: the storage node's two samples are
-* counted as kT/C from caps.sp. The bench's own elements make none either:
-* iref is an ideal 10 uA (the chip's generator is outside the channel), the
-* 10 kohm in series with vref and the DC paths are noiseless resistors.
+* counted as kT/C from caps.sp. The chip's reference generator is the
+* benches' model of it (benches/iref_gen.inc, its mirror's noise reaches every
+* bias line), and the 10 kohm in series with vref makes its thermal noise,
+* which the 2 pF inside cds filters; the DC paths of the deck are noiseless.
 *   amp: the reset sample, az open, smp closed, Cf in feedback, out on 1 pF;
 *        the output is out
 *   az:  the signal sample, az and smp closed; what az's opening holds is the
@@ -32,10 +33,11 @@
 .param st_vsn = {vsn_rst}
 
 Vvdd   vdd    0 {vdd}
-Iiref  vdd    iref 10u
+Vvgen  vgen   0 {vdd}
+Xgen   vdd vgen 0 iref iref_gen
 Vvrst  vrst   0 {vdd-0.25}
 Vvref  vref_s 0 {vref}
-Rvref  vref_s vref 10k noisy=0
+Rvref  vref_s vref 10k
 Ven    en     0 {vdd}
 Vaz    az     0 {st_az}
 Vsmp   smp    0 {vdd}

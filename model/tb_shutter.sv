@@ -5,12 +5,13 @@
 // 60 ns), drn rising, shut rising +window later, drn falling 1.2 ns after
 // shut rises, shut falling 1 ns later, and the storage nodes read 5 ns after
 // drn falls, with the bias off and both rows selected. One frame a point:
-//   dark          no light                         -> "dark VSN0 VSN1"
-//   held          window held open 100 ns, light at its middle -> "held ..."
-//   held_dark     the same, no light               -> "held_dark ..."
+//   dark          no light                                   -> "dark VSN0 VSN1"
+//   held_dark     a window of +held_window, no light         -> "held_dark ..."
+//   held          the same, light +held_light after drn's rise -> "held ..."
 //   point k       light at drn's rise + tp_first + k tp_step -> "point TP VSN0 VSN1"
-// Plusargs: +window (s), +charge (C on each pd), +tp_first (s), +tp_step (s),
-// +points; the model's own plusargs pass through.
+// The held-open reference closes through the same shut edge as the sweep.
+// Plusargs: +window, +held_window, +held_light, +tp_first, +tp_step (s),
+// +charge (C on each pd), +points; the model's own plusargs pass through.
 // -----------------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -30,6 +31,8 @@ module model_shutter_tb;
   miyal_model u_model (.*);
 
   real    window   = 0.7e-9;
+  real    held_window = 3.0e-9;
+  real    held_light  = 1.0e-9;
   real    charge   = 182.0e-15;
   real    tp_first = -1.0e-9;
   real    tp_step  = 10.0e-12;
@@ -66,15 +69,17 @@ module model_shutter_tb;
   initial begin
     real sn0, sn1;
     void'($value$plusargs("window=%g", window));
+    void'($value$plusargs("held_window=%g", held_window));
+    void'($value$plusargs("held_light=%g", held_light));
     void'($value$plusargs("charge=%g", charge));
     void'($value$plusargs("tp_first=%g", tp_first));
     void'($value$plusargs("tp_step=%g", tp_step));
     void'($value$plusargs("points=%d", points));
     frame(window, 1'b0, 0.0, sn0, sn1);
     $display("dark %.9e %.9e", sn0, sn1);
-    frame(100.0e-9, 1'b0, 0.0, sn0, sn1);
+    frame(held_window, 1'b0, 0.0, sn0, sn1);
     $display("held_dark %.9e %.9e", sn0, sn1);
-    frame(100.0e-9, 1'b1, 50.0e-9, sn0, sn1);
+    frame(held_window, 1'b1, held_light, sn0, sn1);
     $display("held %.9e %.9e", sn0, sn1);
     for (int k = 0; k < points; k++) begin
       frame(window, 1'b1, tp_first + k * tp_step, sn0, sn1);

@@ -8,6 +8,8 @@ import subprocess
 import numpy as np
 import pytest
 
+from meas.shutter import fwhm
+from model import bench
 from model import fit
 from model import icarus as iv
 from model.fit import FitError
@@ -201,8 +203,20 @@ def test_device_totals_and_blocks():
     assert fit.group_of("onoise_n.xcds.xamp.xm1.nsg13_hv_nmos") == "ota"
     assert fit.group_of("onoise_n.xcds.xssn.nsg13_hv_nmos") == "cds"
     assert fit.group_of("onoise_d.xpix.x6.d1") == "follower"
-    with pytest.raises(FitError):
-        fit.group_of("onoise_n.xfoo.xm1.nsg13_hv_nmos")
+    assert fit.group_of("onoise_rvref") == "vref"
+    assert fit.group_of("onoise_n.xgen.xmpo.nsg13_hv_pmos") == "iref"
+    for name in ("onoise_n.xfoo.xm1.nsg13_hv_nmos", "onoise_rfoo", "onoise_", "onoise_n..xm1"):
+        with pytest.raises(FitError):
+            fit.group_of(name)
+
+
+def test_noise_counts_vref_and_the_reference_generator():
+    # model_noise_refs.raw: vref's 10 kohm 30 nV/rtHz, the generator's mirror
+    # 10 nV/rtHz, flat from 0.5 to 8 MHz
+    groups = fit.noise_groups(*fit.read_raw(case("model_noise_refs.raw")))
+    assert groups["vref"] == pytest.approx((3e-8) ** 2 * 7.5e6, rel=1e-9)
+    assert groups["iref"] == pytest.approx((1e-8) ** 2 * 7.5e6, rel=1e-9)
+    assert groups["total"] == pytest.approx(groups["vref"] + groups["iref"], rel=1e-9)
 
 
 def test_ktc_and_dynamic_range():
@@ -257,6 +271,22 @@ def test_model_reads_a_stored_charge(tmp_path):
     assert vout[0] - vout[1] == pytest.approx(1.25 * 0.85 * 0.5, rel=1e-6)
     # the dark read returns the reference and the offset
     assert vout[0] == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ped_sig", [0.05, -0.05])
+def test_model_signal_pedestal(tmp_path, ped_sig):
+    # a dark window lifts the store by ped_win whatever ped_sig; 100 fC then
+    # stores (1 + ped_sig) x 0.5 V below it
+    levels = tmp_path / "levels.txt"
+    levels.write_text("0\n1.0e-13\n")
+    sources = ["rtl/seq.sv", "model/miyal.sv", "model/tb_fit.sv"]
+    plain = [a for a in PLAIN if not a.startswith("+ped_win")] + ["+ped_win=0.03"]
+    base = icarus(tmp_path, sources, [f"+levels={levels}"] + plain)
+    lines = icarus(tmp_path, sources, [f"+levels={levels}"] + plain + [f"+ped_sig={ped_sig}"])
+    vsn0 = [float(l.split()[3]) for l in base if l.startswith("level ")]
+    vsn = [float(l.split()[3]) for l in lines if l.startswith("level ")]
+    assert vsn[0] == pytest.approx(vsn0[0], abs=1e-9)
+    assert vsn[0] - vsn[1] == pytest.approx((1 + ped_sig) * 0.5, rel=1e-6)
 
 
 def test_model_noise_is_seeded_and_sized(tmp_path):
@@ -335,3 +365,159 @@ def test_model_shutter_window(tmp_path):
     assert response[0] / full == pytest.approx(math.exp(-0.12e-9 / 80e-12), rel=1e-4)
     assert response[1] / full == pytest.approx(1.0, rel=1e-6)
     assert response[2] / full == pytest.approx(1 - math.exp(-0.03e-9 / 24e-12), rel=1e-4)
+
+
+# ---- the cds bench's light and the signal-dependent pedestal ---------------------------
+
+def test_level_charges_follow_the_cds_bench():
+    charges = fit.level_charges(11, 0.9e-6, 20e-9)
+    assert charges[0] == 0
+    assert charges[1] == pytest.approx(18e-15, rel=1e-12)
+    assert charges[-1] == pytest.approx(180e-15, rel=1e-12)
+    assert fit.level_charges(21, 0.9e-6, 20e-9)[-1] == pytest.approx(180e-15, rel=1e-12)
+    for bad in ((1, 0.9e-6, 20e-9), (11, 0.0, 20e-9), (11, 0.9e-6, -1.0)):
+        with pytest.raises(FitError):
+            fit.level_charges(*bad)
+
+
+@pytest.mark.parametrize("gain", [1.044, 0.956])
+def test_signal_pedestal_is_the_extra_drop(gain):
+    c_share = 200e-15
+    charges = fit.level_charges(11, 0.9e-6, 20e-9)
+    records = [{"before": 3.066, "after": 3.066 + 0.05 - gain * q / c_share} for q in charges]
+    assert fit.signal_pedestal(records, charges, c_share) == pytest.approx(gain - 1, abs=1e-9)
+    with pytest.raises(FitError):
+        fit.signal_pedestal(records[:-1], charges, c_share)
+
+
+# ---- window timing ----------------------------------------------------------------------
+
+T = np.linspace(0, 10e-9, 10001)          # 1 ps points
+
+
+def ramp(t0, width, v0, v1):
+    return v0 + (v1 - v0) * np.clip((T - t0) / width, 0, 1)
+
+
+def test_crossing_direction_and_absence():
+    up = ramp(1e-9, 1e-9, 0, 3)
+    assert fit.crossing(T, up, 1.5, True) == pytest.approx(1.5e-9, abs=1e-15)
+    with pytest.raises(FitError):
+        fit.crossing(T, up, 1.5, False)
+    with pytest.raises(FitError):
+        fit.crossing(T, up, 1.5, True, after=3e-9)
+    with pytest.raises(FitError):
+        fit.crossing(T, up, 4.0, True)
+
+
+def test_edge_times_of_known_ramps():
+    # G1 rises 0.5 ns after drn's command and falls 0.9 ns after its fall; G2
+    # falls 0.52 ns after drn's and rises 0.48 ns after shut's; 100 ps ramps,
+    # so each passes 2 V (of 3 V) 67 ps or 33 ps into its ramp
+    topen, tw, tdrain = 2.5e-9, 0.7e-9, 4.4e-9
+    g1 = ramp(topen + 0.5e-9, 0.1e-9, 0, 3) - ramp(tdrain + 0.9e-9, 0.1e-9, 0, 3)
+    g2 = 3 - ramp(topen + 0.52e-9, 0.1e-9, 0, 3) + ramp(topen + tw + 0.48e-9, 0.1e-9, 0, 3)
+    edges = fit.edge_times(T, g1, g2, 2.0, topen, tw, tdrain)
+    assert edges["t_m1_off"] == pytest.approx(0.5e-9 + 66.67e-12, abs=0.1e-12)
+    assert edges["t_m2_on"] == pytest.approx(0.52e-9 + 33.33e-12, abs=0.1e-12)
+    assert edges["t_m2_off"] == pytest.approx(0.48e-9 + 66.67e-12, abs=0.1e-12)
+    assert edges["t_m1_on"] == pytest.approx(0.9e-9 + 33.33e-12, abs=0.1e-12)
+    # G1 and G2 swapped: G2 never falls through the level after drn's command
+    with pytest.raises(FitError):
+        fit.edge_times(T, g2, g1, 2.0, topen, tw, tdrain)
+    with pytest.raises(FitError):
+        fit.edge_times(T, g1, g2, 2.0, topen, -tw, tdrain)
+
+
+@pytest.mark.parametrize("tau", [150e-12, 300e-12])
+def test_drain_and_share_taus(tau):
+    t_light = 2e-9
+    start = t_light + fit.LIGHT_CENTROID
+    decay = np.where(T < start, 0.0, np.exp(-np.clip(T - start, 0, None) / tau))
+    # pd: 2.4 V under its rest level at the light, back to it in tau
+    pd = np.where(T < t_light, 2.75, 2.75 - 2.4 * decay)
+    assert fit.drain_tau(T, pd, t_light) == pytest.approx(tau, rel=0.01)
+    # storage node: 0.8 V of share from 2.73 V in tau
+    sn = np.where(T < start, 2.73, 1.93 + 0.8 * decay)
+    assert fit.share_tau(T, sn, t_light, 6e-9) == pytest.approx(tau, rel=0.01)
+    with pytest.raises(FitError):               # no light on pd
+        fit.drain_tau(T, np.full_like(T, 2.75), t_light)
+    with pytest.raises(FitError):               # the share read before it began
+        fit.share_tau(T, sn, t_light, t_light - 1e-9)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_swallow_limits_interpolate_g2s_dip(order):
+    windows = np.array([0.15e-9, 0.3e-9, 0.45e-9])
+    lows = np.array([3.0, 1.8, 0.2])
+    win_min, win_full = fit.swallow_limits(windows[order], lows[order], 2.4, 0.33)
+    assert win_min == pytest.approx(0.225e-9, rel=1e-9)
+    assert win_full == pytest.approx(0.3e-9 + 0.15e-9 * (1.8 - 0.33) / 1.6, rel=1e-9)
+    with pytest.raises(FitError):               # the dip must deepen with the window
+        fit.swallow_limits(windows, lows[::-1], 2.4, 0.33)
+    with pytest.raises(FitError):               # not bracketed
+        fit.swallow_limits(windows, lows, 3.1, 0.33)
+    with pytest.raises(FitError):
+        fit.swallow_limits(windows, lows, 0.33, 2.4)
+    with pytest.raises(FitError):
+        fit.swallow_limits(windows[:1], lows[:1], 2.4, 0.33)
+
+
+# ---- shutter response -------------------------------------------------------------------
+
+TIMES_SW = np.array([-0.3, -0.1, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1]) * 1e-9
+RESP_SW = np.array([0.0, 0.1, 0.6, 0.8, 0.7, 0.3, 0.1, 0.0])
+
+
+def test_half_points_and_figures():
+    rise, fall, top, peak = fit.half_points(TIMES_SW, RESP_SW)
+    assert rise == pytest.approx(-0.1e-9 + 0.2e-9 * 0.3 / 0.5, rel=1e-9)
+    assert fall == pytest.approx(0.5e-9 + 0.2e-9 * 0.3 / 0.4, rel=1e-9)
+    assert (top, peak) == (pytest.approx(0.3e-9), 0.8)
+    width, pct = fit.shutter_figures(TIMES_SW[::-1], RESP_SW[::-1], 1.0)
+    assert width == pytest.approx(fwhm(TIMES_SW, RESP_SW)[0], rel=1e-12)
+    assert pct == pytest.approx(80.0)
+    with pytest.raises(FitError):
+        fit.shutter_figures(TIMES_SW, RESP_SW, 0.0)
+    with pytest.raises(FitError):               # an end above half
+        fit.half_points(TIMES_SW[:-3], RESP_SW[:-3])
+    with pytest.raises(FitError):
+        fit.half_points(np.append(TIMES_SW, TIMES_SW[2]), np.append(RESP_SW, 0.5))
+
+
+def test_refine_points():
+    # a crossing inside a 200 ps interval gets a point either side of where
+    # an exponential through its ends crosses (rise at -100 + 200 ln4/ln6 ps,
+    # fall at 500 + 200 ln(7/4)/ln(7/3) ps); the peak's side toward its
+    # higher neighbour, 10 points below it, its middle
+    rise = -100e-12 + 200e-12 * math.log(4) / math.log(6)
+    fall = 500e-12 + 200e-12 * math.log(7 / 4) / math.log(7 / 3)
+    expected = [rise - 25e-12, rise + 25e-12, 0.4e-9, fall - 25e-12, fall + 25e-12]
+    assert fit.refine_points(TIMES_SW, RESP_SW, 50e-12) == pytest.approx(expected)
+    mirrored = fit.refine_points(-TIMES_SW[::-1], RESP_SW[::-1], 50e-12)
+    assert mirrored == pytest.approx(sorted(-t for t in expected))
+    # an end that is not positive: on a line (rise at 33.3 ps)
+    zero = RESP_SW.copy()
+    zero[1] = 0.0
+    assert fit.refine_points(TIMES_SW, zero, 50e-12)[:2] == pytest.approx([8.333e-12, 58.333e-12], abs=1e-15)
+    assert fit.refine_points(TIMES_SW, RESP_SW, 100e-12) == []
+    # a flat top (the neighbour within 1 % of the peak) needs no point
+    flat = RESP_SW.copy()
+    flat[4] = 0.795
+    assert len(fit.refine_points(TIMES_SW, flat, 50e-12)) == 4
+    # an end above half: a point further out
+    assert fit.refine_points(TIMES_SW[:-3], RESP_SW[:-3], 200e-12)[-1] == pytest.approx(1.3e-9)
+
+
+# ---- the benches' circuits --------------------------------------------------------------
+
+def test_bench_circuit_takes_the_decks_circuit():
+    env = {"root": ROOT, "SIGNOFF_NETLIST": case("model_cells.spice")}
+    lines = bench.bench_circuit(env, "tests/cases/model_bench_deck.sp")
+    assert f".include {os.path.join(ROOT, 'ip', 'column.spice')}" in lines
+    assert not any("decap" in line for line in lines)            # a leaf: the netlist's
+    assert not any(line.lower().startswith((".control", "tran", ".end")) for line in lines)
+    assert "Vvdd   vdd 0 {vdd}" in lines
+    for name in ("model_bench_deck_noctl.sp", "model_bench_deck_missing.sp", "no_such_deck.sp"):
+        with pytest.raises(bench.BenchError):
+            bench.bench_circuit(env, os.path.join("tests", "cases", name))

@@ -1,0 +1,9 @@
+* model bench test case: a bench deck whose circuit the model bench takes
+.param tw = 0.7n
+.include ip/no_such_block.spice
+.include ip/decap.spice
+Vvdd   vdd 0 {vdd}
+.control
+tran 1n 10n
+.endc
+.end
