@@ -52,44 +52,45 @@ module miyal_model (
 
   // ---- parameters --------------------------------------------------------------
   // Defaults at tt (3.3 V, 27 C) from the model bench, `signoff sim
-  // signoff/miyal.toml model --corner tt` on commit 35f2b5f (its
+  // signoff/miyal.toml model --corner tt` on commit 86ae924 (its
   // model_params.txt), unless a line names another source.
   real vrst     = 3.05;       // V, reset line, vdd - 0.25
-  real ped_mr   = 16.50e-3;   // V, MR's pedestal: storage level after a reset less vrst
-  real ped_win  = 25.92e-3;   // V, storage change over a dark window (M1's and M2's channel charge)
-  real ped_sig  = 0.0;        // V/V, extra stored drop per volt of signal: M2's closing kick falls with it
+  real ped_mr   = 16.52e-3;   // V, MR's pedestal: storage level after a reset less vrst
+  real ped_win  = 38.48e-3;   // V, storage change over a dark window, the cds bench's G-line edges
+  real ped_sig  = 36.40e-3;   // V/V, extra stored drop per volt of signal: M2's closing kick falls with it
   real c1       = 117.81e-15; // F, storage node with M2 off (caps.sp)
   real cd       = 84.37e-15;  // F, photodiode as M2 shares it (caps.sp, share less storage)
-  real r1       = 1607.0;     // ohm, M1 on, at the reset level (caps.sp)
-  real r2       = 1966.0;     // ohm, M2 on, at the reset level (caps.sp)
-  // G-line edges at the far row, from the command's half level; edges bench
-  // at tt on commit c6825bd: G1 half level 466.1 ps after drn's, M1's
-  // threshold 48 ps later, M2's 20.9 ps after that; G2's half level 472.7 ps
-  // after shut's, its threshold taken 48 ps later as on G1
-  real t_m1_off = 514.0e-12;  // s
-  real t_m2_on  = 534.9e-12;  // s
-  real t_m2_off = 520.7e-12;  // s
-  real t_m1_on  = 514.0e-12;  // s, not measured: taken as t_m1_off
-  // short windows: the shutter_fast bench at tt (doc/failures.md 2.14) opens
-  // nothing at 0.25 ns and gives a peak of 86 % at 0.45 ns; the model opens
-  // M2 in proportion between the two and fully from 0.45 ns, so it reads
-  // higher than the transistors near 0.45 ns
-  real win_min  = 0.25e-9;    // s
-  real win_full = 0.45e-9;    // s
-  real droop0   = -5.641;     // V/s, held store at the reset level
-  real droop1   = -0.7585;    // 1/s, change of the drift per volt of storage level
-  real kick0    = -23.37e-3;  // V, storage move at the read-out's start, at the reset level
-  real kick1    = 7.750e-3;   // V/V, its change per volt of storage level
-  real vcol_rst = 1.83212;    // V, col with the reset level selected
-  real fol_gain = 0.85342;    // V/V, follower gain at the reset level
-  real fol_bow  = 7.586e-3;   // 1/V, body-effect bow
+  // large-signal: a full-scale pulse's drain through M1 and share through M2,
+  // half time over ln 2 (201 ps and 182 ps), on the driver and column
+  real r1       = 2379.9;     // ohm, tau1/cd
+  real r2       = 3696.8;     // ohm, tau2 (c1 + cd)/(c1 cd)
+  // switch edges from the start of the command's edge; t_m2_on and t_m1_on
+  // where the far-row G line crosses M1's threshold level, t_m1_off and
+  // t_m2_off moved from theirs (613.9 and 620.5 ps) until the model's half
+  // points are the transistors' (the bench's own sweep)
+  real t_m1_off = 544.2e-12;  // s
+  real t_m2_on  = 634.8e-12;  // s
+  real t_m2_off = 577.7e-12;  // s
+  real t_m1_on  = 781.0e-12;  // s
+  // short windows: G2's lowest far-row level reaches M1's threshold level at
+  // a 0.226 ns command and 10 % of vdd at 0.409 ns; the model opens M2 in
+  // proportion between the two
+  real win_min  = 225.7e-12;  // s
+  real win_full = 409.1e-12;  // s
+  real droop0   = -7.833;     // V/s, held store at the reset level
+  real droop1   = -0.9213;    // 1/s, change of the drift per volt of storage level
+  real kick0    = -23.40e-3;  // V, storage move at the read-out's start, at the reset level
+  real kick1    = 7.778e-3;   // V/V, its change per volt of storage level
+  real vcol_rst = 1.81732;    // V, col with the reset level selected
+  real fol_gain = 0.85553;    // V/V, follower gain at the reset level
+  real fol_bow  = 9.270e-3;   // 1/V, body-effect bow
   real col_floor = 0.4;       // V, col with the sink on and no row selected (a guess: not simulated)
   real vref     = 2.0;        // V, CDS reference
-  real vos      = -6.94e-3;   // V, CDS offset (auto-zero injection, ota), from the dark level
+  real vos      = -7.02e-3;   // V, CDS offset (auto-zero injection, ota), from the dark level
   real cs       = 1.25e-12;   // F, design value (ip/cds.spice)
   real cf       = 1.00e-12;   // F, design value (ip/cds.spice)
   real temp_k   = 300.15;     // K, for kT/C
-  real noise_read = 0.2527e-3; // V rms at the storage node, read chain, estimated from .noise
+  real noise_read = 0.2718e-3; // V rms at the storage node, read chain with vref and IREF, estimated from .noise
   integer noise = 0;          // 1 adds the noise terms
   integer seed  = 1;
 

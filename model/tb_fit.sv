@@ -1,10 +1,11 @@
 // =============================================================================
-// tb_fit.sv: the model over the stored levels of the transfer deck
+// tb_fit.sv: the model over the stored levels of the cds bench
 // =============================================================================
-// The real sequencer reads each frame. Each frame repeats model/transfer.sp's
-// timing from the arming: M1 off 100 ns after the arming ends, M2 off 100 ns
-// later, the light 15 ns after M1 off, drn falling 10 ns after the close,
-// and the read-out's BIAS phase 1 us after the close. The light of frame k
+// The real sequencer reads each frame. Each frame repeats the timing of
+// benches/cds.sp, whose circuit model/transfer.sp runs, from the arming: M1
+// off 100 ns after the arming ends, M2 off 100 ns later, the light 15 ns
+// after M1 off, drn falling 10 ns after the close, and the read-out's BIAS
+// phase 1 us after the close. The light of frame k
 // is the k-th line of the file named by +levels (coulombs on pd1). For each
 // frame the bench prints "level K VOUT VSN1", VOUT at pixel 1's valid and
 // VSN1 at pixel 1's signal sample (az's fall); first it prints the model's

@@ -254,7 +254,7 @@ def icarus(tmp_path, sources, args=()):
 
 PLAIN = ["+c1=1.2e-13", "+cd=0.8e-13", "+fol_gain=0.85", "+fol_bow=0", "+kick0=0", "+kick1=0",
          "+droop0=0", "+droop1=0", "+vos=0", "+vref=2.0", "+cs=1.25e-12", "+cf=1e-12",
-         "+ped_win=0"]
+         "+ped_win=0", "+ped_sig=0"]
 
 
 def test_model_reads_a_stored_charge(tmp_path):
@@ -280,7 +280,7 @@ def test_model_signal_pedestal(tmp_path, ped_sig):
     levels = tmp_path / "levels.txt"
     levels.write_text("0\n1.0e-13\n")
     sources = ["rtl/seq.sv", "model/miyal.sv", "model/tb_fit.sv"]
-    plain = [a for a in PLAIN if not a.startswith("+ped_win")] + ["+ped_win=0.03"]
+    plain = [a for a in PLAIN if not a.startswith(("+ped_win", "+ped_sig"))] + ["+ped_win=0.03"]
     base = icarus(tmp_path, sources, [f"+levels={levels}"] + plain)
     lines = icarus(tmp_path, sources, [f"+levels={levels}"] + plain + [f"+ped_sig={ped_sig}"])
     vsn0 = [float(l.split()[3]) for l in base if l.startswith("level ")]

@@ -414,6 +414,28 @@ With noise on, 200 dark frames spread 0.457 mV rms at the output against 0.391 m
 share with pd and M2's opening leave kT/C1 in all whatever the armed level held. The sample's kT/C
 now replaces the arming's: 0.398 and 0.383 mV with two seeds.
 
+### 5.5 The model's gain on the same light
+Given the cds bench's light rather than charges sized to store the transistors' drops, the
+transistors stored 4.2 to 4.6 % more than the model over the levels at fast_hot: the first transfer
+deck's levels fell by 1.042 to 1.046 times the light over C1 + Cd from caps.sp
+(`signoff sim signoff/miyal.toml model --corner fast_hot` on ae1ed06, schematic with extracted
+pixel2). Cause: M2's closing kick falls as the stored signal grows (design review Q5), so the
+window's pedestal is not a constant. The model now adds ped_sig times the signal drop at M2's close,
+fitted as a line of the stored drop against the light (0.031 to 0.043, section 5 of doc/model.md),
+and fit_err_pct stays under 0.16 %.
+
+### 5.6 Window edges at the gates' threshold
+With each switch edge where its far-row G line crosses M1's threshold level and tau1 and tau2 of a
+full-scale pulse, the model's rising half point at slow_hot lay at 537 ps against the transistors'
+384 ps (pulse time after drn's command), FWHM 0.731 ns against 0.84 ns (the model in Icarus against
+a hand-run sweep of the shutter circuit in 50 ps steps at slow_hot, ae1ed06, not kept); with the
+small-signal taus the bench's first version gave 0.723 against 0.752 ns at tt. Cause: a full-scale
+pulse leaves pd far below the reset line, and M1 stops draining it, and M2 sharing it, well before
+their gates cross the threshold; the two-node photodiode (its junction behind the kit's series
+resistance) makes the drain no single exponential. The bench now moves M1's and M2's turn-off
+until the model's half points are the transistors' (by 64 to 153 ps and 43 to 49 ps), and compares
+the peak, which stays the model's own (0.6 to 3.1 points high).
+
 ## 6. Sequencer flow
 
 ### 6.1 No input delay on start
