@@ -243,6 +243,40 @@ parts above). A 2 us filter on the bias lines cannot settle in the 200 ns BIAS p
 switch that shorts each resistor while the bias wakes (wake_us is 0.80 us of 1 us); neither the
 switch nor the wake-up with it was simulated.
 
+### 5.2 21-level comparison at fast_hot
+
+`MODEL_LEVELS=21 signoff sim signoff/miyal.toml model --corner fast_hot --out /tmp/h_model/fast_hot21`
+on commit 11507be (10.1 minutes on one core): the transistor CDS transfer on the circuit of
+benches/cds.sp (schematic, pixel2 extracted from layout), 21 levels over the cds bench's light, each
+read at pixel 1's own hold time, against the model fitted to those 21 levels and run on the same
+light. The drop is the stored level's fall over the window, the dark window's lift included; the
+difference is in % of the transistors' output span over 0.9 V of storage (0.9694 V). Worst
+difference: 0.089 % of full scale, at level 19 (fit_err_pct = 0.0887).
+
+| level | light (fC) | drop (mV) | out, transistors (V) | out, model (V) | model - transistors (% FS) |
+|---|---|---|---|---|---|
+| 0 | 0.00 | -51.1 | 2.0204 | 2.0204 | +0.0000 |
+| 1 | 8.06 | -6.0 | 1.9715 | 1.9713 | -0.0157 |
+| 2 | 16.12 | 39.1 | 1.9226 | 1.9223 | -0.0288 |
+| 3 | 24.19 | 84.2 | 1.8738 | 1.8734 | -0.0375 |
+| 4 | 32.25 | 129.3 | 1.8250 | 1.8245 | -0.0465 |
+| 5 | 40.31 | 174.4 | 1.7762 | 1.7757 | -0.0530 |
+| 6 | 48.37 | 219.4 | 1.7275 | 1.7269 | -0.0613 |
+| 7 | 56.43 | 264.5 | 1.6788 | 1.6782 | -0.0612 |
+| 8 | 64.49 | 309.5 | 1.6302 | 1.6296 | -0.0685 |
+| 9 | 72.56 | 354.6 | 1.5816 | 1.5810 | -0.0704 |
+| 10 | 80.62 | 399.6 | 1.5331 | 1.5324 | -0.0708 |
+| 11 | 88.68 | 444.6 | 1.4846 | 1.4839 | -0.0716 |
+| 12 | 96.74 | 489.5 | 1.4362 | 1.4355 | -0.0757 |
+| 13 | 104.80 | 534.5 | 1.3878 | 1.3871 | -0.0718 |
+| 14 | 112.86 | 579.5 | 1.3396 | 1.3388 | -0.0768 |
+| 15 | 120.93 | 624.4 | 1.2913 | 1.2906 | -0.0737 |
+| 16 | 128.99 | 669.3 | 1.2431 | 1.2424 | -0.0765 |
+| 17 | 137.05 | 714.2 | 1.1950 | 1.1942 | -0.0783 |
+| 18 | 145.11 | 759.1 | 1.1469 | 1.1461 | -0.0807 |
+| 19 | 153.17 | 804.0 | 1.0990 | 1.0981 | -0.0887 |
+| 20 | 161.23 | 848.9 | 1.0509 | 1.0501 | -0.0817 |
+
 ## 6. Long records
 
 `make model-long` on commit 35f6547 (build/model_long.txt). These figures come from the model, with
