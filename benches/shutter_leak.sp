@@ -127,7 +127,8 @@ while run < nrun
   alterparam qon = $&qon
   alterparam tp = $&tpnow
   reset
-  tran 2p $&tstop
+* Steps of at most 10 ps; the pulses and the command corners are breakpoints.
+  tran 2p $&tstop 0 10p
   meas tran sn0 find v(xcol.xlive.sn0) at=$&tread
   meas tran sn1 find v(xcol.xlive.sn1) at=$&tread
   meas tran pdr0 find v(pd0) at=$&tread
