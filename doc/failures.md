@@ -232,6 +232,24 @@ prints frame_diff_mv, frame 1's output less frame 2's in the middle of the first
 signoff/miyal.toml wake --corner C` on the tree of ad0466f with vbn's clamp at 2 um, schematic with
 pixel2 and shdrv_out extracted).
 
+### 1.17 Shutter runs at 2 ps steps
+Reading the store 3.2 ns after drn's fall (1.15) made each shutter run 7.6 to 9.9 ns long, and
+`tran 2p` limits ngspice's step to the 2 ps print step, so shutter took 7.2 minutes at tt instead of
+4.9 and the model bench, which runs the same circuit, 7.1 minutes instead of about 1. With the
+model bench at four corners and its planted fault rerunning it at all four, CI would have passed
+30 minutes. The sweep, shutter_leak and the model's shutter runs now allow steps of up to 10 ps;
+the light pulse keeps its 1 ps breakpoints and the command edges theirs. A copy of the shutter deck
+at tt (tree of d6b5f42, schematic with pixel2 and shdrv_out extracted), run alone with each step:
+
+| figure | 2 ps steps | 10 ps steps |
+|---|---|---|
+| FWHM, peak | 0.75545 ns, 96.242 % | 0.75567 ns, 96.221 % |
+| kick dark, lit | 73.47, 43.35 mV | 73.45, 43.33 mV |
+| G1, G2 10-90 % rise | 88.61, 84.98 ps | 88.90, 85.53 ps |
+| G1/G2 delay difference, M2 lag | 6.522, 20.467 ps | 6.490, 20.480 ps |
+| dark store below the well | 180.13 mV | 180.26 mV |
+| run time | about 7 minutes | 2.7 minutes |
+
 ## 2. Pixel, column and shutter driver
 
 ### 2.1 vdd ringing on the G-line edges
