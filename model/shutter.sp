@@ -27,7 +27,8 @@ while k < nrun
   alterparam tp = $&tpk
   alterparam qon = $&qonk
   reset
-  echo "$&k $&topen $&tw $&tread" >> shutter_times.txt
+  let treadk = topen + twk + tgap + tsettle
+  echo "$&k $&topen $&twk $&treadk" >> shutter_times.txt
   tran 2p $&stopk 0 10p
   wrdata shutter_run_$&k v(xcol.g1_16) v(xcol.g2_16) v(vt_g) v(pd0) v(pd1) v(xcol.xlive.sn0) v(xcol.xlive.sn1)
   destroy all
