@@ -16,9 +16,10 @@
 * n-well at vdd, so pd and sn idle at one level and the dark store, lifted by
 * the switches' pedestals, stays below the well at every corner. Armed, sn
 * is isolated for as long as the wait before a trigger; the p+ edges of M2 and
-* MR on sn draw 0.15 pA from the well at fast_hot (1.7 mV in 1 ms), which the
-* n+ junctions of MK, an off NMOS with both ends on sn, return to the
-* substrate.
+* MR on sn draw 0.18 pA from the well at fast_hot (1.6 mV in 1 ms), which the
+* n+ drain of MK, an off NMOS from sn to vrst, returns to the substrate. Its
+* ends are on two nets: Magic gives a device whose ends share a net that
+* net's Metal1 as its source junction (as=2.53p ps=30.5u for 1.36p 8.68u).
 
 .subckt pixel2 vdd vrst vss g1 g2 prst0_n prst1_n rsel0_n rsel1_n col pd0 pd1
 
@@ -32,8 +33,8 @@ XM2_0  sn0  g2      pd0  vdd  sg13_hv_pmos w=4.0u l=0.5u ng=1   $ sampling switc
 XC1_0  sn0  vss               cap_cmim     w=8.2u l=8.2u        $ storage, 100 fF
 XMR_0  sn0  prst0_n vrst vdd  sg13_hv_pmos w=0.5u l=0.5u ng=1   $ storage reset, small for a small pedestal
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMK_0  sn0  vss     sn0  vss  sg13_hv_nmos w=4.0u l=0.6u ng=1   $ leak twin: its n+ junction draws what M2's and MR's p+ edges feed sn at 85 C
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMK_0  sn0  vss     vrst vss  sg13_hv_nmos w=5.0u l=0.6u ng=1   $ leak twin, off: n+ drain on sn returns what M2's and MR's p+ edges feed sn; 5 um fills the ring; source on vrst, sn's armed level
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u
 XMS_0  fd0  sn0     col  vss  sg13_hv_nmos w=4.2u l=0.6u ng=1   $ follower W/L 7, headroom against col load
 + as=1.43p ad=1.43p ps=9.08u pd=9.08u
 XMRS_0 fd0  rsel0_n vdd  vdd  sg13_hv_pmos w=2.0u l=0.5u ng=1   $ row select on the drain side, 80 mV at 30 uA
@@ -49,8 +50,8 @@ XM2_1  sn1  g2      pd1  vdd  sg13_hv_pmos w=4.0u l=0.5u ng=1
 XC1_1  sn1  vss               cap_cmim     w=8.2u l=8.2u
 XMR_1  sn1  prst1_n vrst vdd  sg13_hv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMK_1  sn1  vss     sn1  vss  sg13_hv_nmos w=4.0u l=0.6u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMK_1  sn1  vss     vrst vss  sg13_hv_nmos w=5.0u l=0.6u ng=1
++ as=1.70p ad=1.70p ps=10.68u pd=10.68u
 XMS_1  fd1  sn1     col  vss  sg13_hv_nmos w=4.2u l=0.6u ng=1
 + as=1.43p ad=1.43p ps=9.08u pd=9.08u
 XMRS_1 fd1  rsel1_n vdd  vdd  sg13_hv_pmos w=2.0u l=0.5u ng=1

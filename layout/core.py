@@ -106,6 +106,7 @@ XS = 8.0                       # strip: x from XS to XS + 4
 LANE = {"vss": 0.5, "g1": 6.8, "g2": 13.0, "vrst": 13.8, "vdd": 14.6, "col": 21.7}
 LANE_W = 0.4
 XK = 17.75                     # MK's active: 0.65 um from the n-well (NW.d1)
+MK_W = 5.0                     # MK's width (ip/pixel2.spice)
 XV = 1.7                       # shield's via stack: TopMetal1 1.64 um from the next column's
 
 
@@ -214,18 +215,21 @@ def pixel_half(d, n):
     d.box("Metal3", XS - 0.6, y_sn - 0.15, 20.29, y_sn + 0.15)
     d.box("Metal3", 19.99, y_sn - 0.15, 20.29, 14.33)
 
-    # -- MK: leak twin on sn, between the well and MS; gate on C1's vss plate --
-    # Both ends join over the gate under the sn line; the gate drops to the
-    # Metal5 plate. ThickGateOx bridges to MRS's (TGO.e: 0.86 um or merged).
-    mk = d.pcell("nmosHV", {"w": "4u", "l": "0.6u", "ng": "1"}, XK, 9.6)
+    # -- MK: leak twin, drain (right) on sn, source (left) on vrst, gate on
+    # C1's vss plate. Source and drain on two nets: Magic gives a device whose
+    # two ends share a net the net's Metal1 as its source junction. vrst
+    # reaches the source on Metal1 under the vdd lane. ThickGateOx bridges to
+    # MRS's (TGO.e: 0.86 um or merged) and meets its mirror image on YC.
+    mk = d.pcell("nmosHV", {"w": um(MK_W), "l": "0.6u", "ng": "1"}, XK, 9.6)
     a = pya.Region(mk.begin_shapes_rec(d.layer("Activ"))).bbox().to_dtype(d.ly.dbu)
-    d.mark("n+ on sn", XK + a.left, 9.6 + a.bottom, XK + a.right, 9.6 + a.top)
-    d.box("Metal1", XK + 0.07, y_sn - 0.15, XK + 1.21, y_sn + 0.15)
-    d.via(XK + 0.64, y_sn, "Metal1", "Metal3")
+    d.mark("n+ on sn", XK + 0.94, 9.6 + a.bottom, XK + a.right, 9.6 + a.top)
+    d.via(XK + 1.13, y_sn, "Metal1", "Metal3")
+    d.box("Metal1", LANE["vrst"] - 0.15, 9.85, XK + 0.23, 10.15)
+    d.via(LANE["vrst"], 10.0, "Metal1", "Metal2")
     d.box("GatPoly", XK + 0.34, 8.75, XK + 0.94, 9.6)
     d.polycon(XK + 0.64, 9.0)
     d.via(XK + 0.64, 9.0, "Metal1", "Metal5")
-    d.box("ThickGateOx", 16.9, 9.08, 19.3, 14.22)
+    d.box("ThickGateOx", 16.9, 9.08, 19.3, YC)
 
     # -- photodiode D1: an open n+ junction, contacted only along its edge --
     photodiode(d)
