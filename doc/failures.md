@@ -387,6 +387,44 @@ so the 0.3 ns stretch needs stronger pixel switches (a redrawn pixel2) as well a
 attempt 3's. With the driver of this release the shortest window with 80 % at tt stays about
 0.45 ns (peak 86 %, FWHM 0.52 ns).
 
+### 2.15 MK's junction counted twice by the extraction
+With the TopMetal2 shield and the n-well ring drawn, armed_hold read 0.103 % at fast_hot on the
+extracted core (armed drift -1.537 mV; limit 0.1 %). Magic extracts a device whose two ends share a
+net with that net's Metal1 as its source junction: MK (off NMOS, both ends on sn, 4 um) came out
+with as=2.53p ps=30.5u against 1.36p 8.68u drawn, and returned to the substrate about 0.33 pA
+where its drawn junctions return 0.12 pA and the p+ edges of M2 and MR on sn draw 0.18 pA (a
+one-point ngspice deck of the kit's devices at ff, 85 C, sn 3.35 V, well 3.6 V). With MK's junction
+edited back to its drawn size in a copy of the extracted netlist, the same run read +0.363 mV and
+0.021 %.
+
+The kit's dantenna was tried as the twin first and dropped: its area model (darea, nbv 48.9) draws
+about 1.5 nA at 3.4 V and 85 C (0.5 nA at 27 C) whatever its size, which would discharge sn by some
+14 mV a microsecond. Fix: MK's source moves to vrst, the level that sn is armed at, so its ends are
+on two nets and Magic extracts its drain at the drawn 1.7p 10.68u; its gate stays on vss, at least
+1.8 V below both ends over the whole storage swing. One n+ end on sn returns half of what two did,
+so MK widens from 4 to 5 um, the most that the ring's interior holds below its mirror image; it
+still falls short by about 0.1 pA at fast_hot (+0.9 mV in 1 ms). The n+ on sn falls from 2.7 to
+1.7 um2, now 13.15 um from the aperture and 0.90 um inside the ring (layout/core.py's printout).
+
+Runs on caa80b6, `signoff sim -j 1 signoff/miyal.toml hold --corner C`, pixel2 and shdrv_out
+extracted, and with `--schematic` (made on that tree before its comments were reworded):
+
+| source | corner | dark_store_v | dark_below_well_mv | mr_pedestal_mv | armed_drift_mv | wait_diff_pct |
+|---|---|---|---|---|---|---|
+| extracted | tt | 3.1133 | 186.7 | 4.403 | -0.127 | 0.0087 |
+| extracted | fast_hot | 3.4395 | 160.52 | 5.47 | 0.878 | 0.0564 |
+| schematic | tt | 3.1183 | 181.66 | 2.642 | -0.068 | 0.0044 |
+| schematic | fast_hot | 3.4483 | 151.67 | 3.745 | 0.987 | 0.066 |
+
+`signoff run signoff/core.toml` on caa80b6: SIGNOFF PASS (DRC, LVS, pex; pixel_swing 817.66 mV at
+slow_hot, driver_rise 103.9 ps, pd_aperture 96.42 %, pixel_shield 100 %; both planted faults
+caught). Same commit, extracted core: `shutter --corner tt` gives FWHM 0.7559 ns and peak 96.24 %
+(0.7555 ns and 96.24 % on bd29245); `cds --corner fast_hot` gives INL 0.191 %, hold droop
+0.00092 % of full scale and a dark store of 3.4226 V (0.187 %, 0.00143 % and 3.4215 V on bd29245,
+run with --samples 0), and 0.176 to 0.196 % INL over its five mismatch samples.
+Open: note 4.7's diffusion estimate and DATASHEET.md's aperture-to-n+ distance (12.23 um) are of
+the old MK, and layout/diffusion.py still takes MK's two n+ pieces as both on sn.
+
 ## 3. Read-out path
 
 ### 3.1 Bias loop
