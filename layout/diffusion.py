@@ -7,9 +7,10 @@
 # through photodiode 0's junction, on a 0.5 um grid. Sinks (electron density
 # 0) are the depleted volumes: n+ junctions to XJ_N + W_DEP deep, n-wells to
 # XJ_W + W_DEP; the surface elsewhere, the cell's sides (a tiled array) and
-# the bottom at DEPTH reflect; electrons recombine over L_N. MK is the n+ piece
-# outside the wells nearest the cell's left edge in each half (MS lies right
-# of it). Depths and L_N are estimates, not kit data.
+# the bottom at DEPTH reflect; electrons recombine over L_N. n+ is active
+# outside pSD, poly and the wells; MK's drain, the only n+ on sn, is the
+# right-hand of its two pieces, and its source (on vrst) counts with the
+# other n+. Depths and L_N are estimates, not kit data.
 
 import sys
 
@@ -25,7 +26,7 @@ XJ_N, XJ_W = 0.2, 1.5         # n+ and n-well junction depths, um (estimates)
 W_DEP = 1.5                   # depletion below a junction at about 3 V, p-sub 1e15 cm-3
 L_N = 100.0                   # electron diffusion length in the substrate, um
 ABSORB = {"550nm": 1.5, "850nm": 18.0}   # absorption depth in silicon, um
-NWELL, ACTIV, PSD, DIODE = (31, 0), (1, 0), (14, 0), (99, 31)
+NWELL, ACTIV, PSD, DIODE, POLY = (31, 0), (1, 0), (14, 0), (99, 31), (5, 0)
 
 
 def raster(polys, unit, nx, ny):
@@ -55,17 +56,22 @@ def solve(gds, lam):
     ymax = max(y for p in allp for _, y in p) * unit
     nx, ny, nz = int(np.ceil(xmax / H)), int(np.ceil(ymax / H)), int(DEPTH / H)
     well = raster(shapes.get(NWELL, []), unit, nx, ny)
-    nplus = raster(shapes.get(ACTIV, []), unit, nx, ny) & ~raster(shapes.get(PSD, []), unit, nx, ny) & ~well
+    nplus = (raster(shapes.get(ACTIV, []), unit, nx, ny) & ~raster(shapes.get(PSD, []), unit, nx, ny)
+             & ~raster(shapes.get(POLY, []), unit, nx, ny) & ~well)
     markers = shapes[DIODE]
     pd = [raster([m], unit, nx, ny) & nplus for m in markers]
     lit = pd[0]                                        # light on photodiode 0
     other = nplus & ~np.any(pd, axis=0)                # MK and MS junctions
-    # MK: the two n+ pieces nearest the left edge (MS lies right of them)
+    # MK: the four n+ pieces nearest the left edge (MS lies right of them),
+    # each MK's source (left, on vrst) and drain (right, on sn); the drains
+    # are the two right-hand ones.
     lab, n = ndimage.label(other)
     cx = [np.mean(np.nonzero(lab == i + 1)[1]) for i in range(n)]
     order = sorted(range(n), key=lambda i: cx[i])
+    if n < 4:
+        raise RuntimeError("fewer than four n+ pieces outside the photodiodes")
     mk = np.zeros_like(other)
-    for i in order[:2]:                                # the two leftmost: MK0, MK1
+    for i in sorted(order[:4], key=lambda i: cx[i])[2:]:   # MK0's and MK1's drains
         mk |= lab == i + 1
     z = (np.arange(nz) + 0.5) * H
     sink = np.zeros((nz, ny, nx), dtype=np.int8)       # 0 free, 1 pd0, 2 MK, 3 other

@@ -356,7 +356,8 @@ along its edge, which a Metal1 ring joins. A TopMetal2 plate at vss covers the r
 pair: the switch strip, the storage nodes, C1, MR, the followers and the row selects. Each aperture
 is open towards the cell's left edge, where the kit's 2 um minimum TopMetal2 width leaves no room
 for the shield; in an array the next column's shield closes it. An n-well ring at vdd encloses MK
-and MS, between the aperture and every n+ junction on the storage node. layout/figures.py reads the
+and MS, between the aperture and every n+ junction on the storage node. MK, the storage node's leak
+twin, runs from sn to vrst, so that the extraction counts its junction on sn at its drawn size. layout/figures.py reads the
 written GDS and the extracted netlist and prints the figures below, which signoff/core.toml holds as
 rows (pd_aperture at least 80 %, pixel_shield at least 95 %).
 
@@ -364,7 +365,7 @@ rows (pd_aperture at least 80 %, pixel_shield at least 95 %).
 |---|---|---|
 | pd_free_pct | junction area (n+ active under the diode marker) with no Metal1 to TopMetal2 over it | 96.42 % |
 | shield_pct | transistor active and MIM plate area of the pixel under Metal5, TopMetal1 or TopMetal2 | 100 % |
-| aperture to the nearest n+ on sn (MK) | | 12.23 um |
+| aperture to the nearest n+ on sn (MK's drain) | | 13.15 um |
 
 The driver's outputs and supplies are strapped on Metal2 to TopMetal1 for the 50 mA edge current;
 the narrowest strap, an NMOS drain column, carries 3.12 mA/um at that peak (layout/core.py prints
@@ -413,6 +414,7 @@ signoff/pending lists every row not met, with its figure. In plain terms:
   antenna diode under a silicide block. A junction for optical use needs the block, so the drawn
   aperture's response to light is not characterised (section 6 describes the aperture).
 - Light that reaches the substrate a few um from the aperture diffuses to the n+ junctions on the
-  storage node. The vdd n-well ring around them cuts that share about four times, to an estimated
-  0.08 % of the photodiode's charge at 550 nm, but to 1.6 % at 850 nm, above the 1 % leak limit
-  (doc/failures.md 4.7, an estimate from a diffusion model, not a simulation of the kit).
+  storage node. With the vdd n-well ring around them, the one n+ junction left on the storage node
+  (MK's drain) collects an estimated 0.057 % of the photodiode's charge at 550 nm, but 1.16 % at
+  850 nm, above the 1 % leak limit (doc/failures.md 4.7, an estimate from a diffusion model, not a
+  simulation of the kit).

@@ -545,6 +545,13 @@ MK's share about four times; for green light it is far under the 1 % leak budget
 it stays above it. These rest on the assumed depths and boundaries, not on kit data, and light
 on the aperture only (the shield's gaps are not modelled).
 
+MK then moved its source to vrst (2.15), so only its drain, 1.7 um2, 13.15 um from the aperture, is
+n+ on sn. The script now takes the drain alone and counts the source with the other n+ (it
+excludes poly from n+, which splits MK's active in two): with the ring, 0.057 % of pd's charge at
+550 nm and 1.16 % at 850 nm at the nominal assumptions (`python3 layout/diffusion.py
+build/layout/pixel2.gds` after `make layout`, tree of the merge of 2.15). The spread over the
+assumptions above was not recomputed for this geometry.
+
 ### 4.8 Driver straps (Q8)
 The first shdrv_out took an edge's peak (about 50 mA) on a 1.2 um Metal2 output bus, 42 mA/um, and
 on 0.29 um Metal2 drain columns, 1.4 mA (4.8 mA/um). Now drain columns are Metal2 + Metal3, 1.0 um
