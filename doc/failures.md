@@ -443,6 +443,26 @@ run with --samples 0), and 0.176 to 0.196 % INL over its five mismatch samples.
 Open: note 4.7's diffusion estimate and DATASHEET.md's aperture-to-n+ distance (12.23 um) are of
 the old MK, and layout/diffusion.py still takes MK's two n+ pieces as both on sn.
 
+### 2.16 Closing pedestals with the gate-to-contact fringe
+The C-only extraction marks every device pre_layout=0, which drops the kit model's gate-to-contact
+fringe, and Magic does not extract it either (g2 to sn: 0.40 fF extracted, 0.87 fF with the fringe).
+A copy of the hold bench's extracted netlist with pre_layout=1 on all 190 devices of pixel2 and
+shdrv_out restores it. Two measures are added to the copies of the deck: the closing pedestal, the
+store 50 ns after the close less the store at shut's command, and the window pedestal, that store
+less the armed level. Runs of ef42016's hold deck (`signoff sim -j 1 signoff/miyal.toml hold
+--corner C`, then the copies run alone; schematic with pixel2 and shdrv_out extracted):
+
+| corner | netlist | dark store | below the well | closing pedestal | window pedestal | MR's pedestal | wait_diff_pct |
+|---|---|---|---|---|---|---|---|
+| tt | as extracted | 3.1133 V | 186.7 mV | 96.8 mV | 58.9 mV | 4.40 mV | 0.0087 |
+| tt | fringe restored | 3.1244 V | 175.6 mV | 103.6 mV | 68.9 mV | 5.54 mV | 0.0208 |
+| fast_hot | as extracted | 3.4395 V | 160.5 mV | 125.3 mV | 84.0 mV | 5.47 mV | 0.0564 |
+| fast_hot | fringe restored | 3.4533 V | 146.7 mV | 138.4 mV | 96.3 mV | 7.00 mV | 0.0452 |
+
+The fringe raises the window's pedestal by 10 to 12 mV and the store stays 147 mV or more below the
+well at fast_hot, the corner nearest it, so nothing was mended. An earlier pair of runs on the layout
+before the shield and MK's move (74a3636) gave 162.4 and 149.5 mV below the well at fast_hot.
+
 ## 3. Read-out path
 
 ### 3.1 Bias loop
