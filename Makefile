@@ -13,7 +13,7 @@ BENCHES  := shutter shutter_fast shutter_leak edges pair cds stability wake pd p
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build rtl reset-test logic ghost test pytest signoff channel clean layout layout-png \
+.PHONY: build rtl reset-test logic logic-run ghost test pytest signoff channel clean layout layout-png \
         layout-size crossings model-long plots datasheet flow seqnet $(BENCHES)
 
 build: rtl layout seqnet
@@ -60,16 +60,18 @@ $(BUILD)/seq/seq.sp: $(BUILD)/flow/figures.txt flow/seqnet.py
 	$(PYTHON) flow/seqnet.py $(BUILD)/flow $@
 
 # ---- reset test: prints unknown_outputs ----
-# A bench run fails when its figure is missing or not zero; the figure is
-# printed either way.
+# A bench run fails when its figure is missing, and with strict=1 also when
+# it is not zero; the figure is printed either way. signoff takes the figures
+# from logic-run: a command that exits non-zero gives it no figure at all.
 define vvpcheck
 	@vvp -n $(1) > $(1).out; status=$$?; cat $(1).out; [ $$status -eq 0 ] || exit $$status; \
-	awk '$$1 == "$(2)" && $$2 == "=" { seen = 1; bad = ($$3 != "0") } END { exit !(seen && !bad) }' \
-	    $(1).out || { echo "$(1): $(2) missing or not 0" >&2; exit 1; }
+	awk -v strict=$(3) '$$1 == "$(2)" && $$2 == "=" { seen = 1; bad = ($$3 != "0") } \
+	    END { exit !(seen && !(strict && bad)) }' \
+	    $(1).out || { echo "$(1): $(2) missing$(if $(filter 1,$(3)), or not 0)" >&2; exit 1; }
 endef
 
 reset-test: $(BUILD)/tb/seq_reset.vvp
-	$(call vvpcheck,$<,unknown_outputs)
+	$(call vvpcheck,$<,unknown_outputs,1)
 
 $(BUILD)/tb/seq_reset.vvp: rtl/seq.sv tb/seq_reset_tb.sv
 	$(call ivcompile,$@,$^)
@@ -77,7 +79,11 @@ $(BUILD)/tb/seq_reset.vvp: rtl/seq.sv tb/seq_reset_tb.sv
 # ---- logic bench: reset test, then the self-checking bench around the model ----
 # Prints unknown_outputs and failures, the logic bench's figures.
 logic: reset-test $(BUILD)/tb/seq_tb.vvp
-	$(call vvpcheck,$(BUILD)/tb/seq_tb.vvp,failures)
+	$(call vvpcheck,$(BUILD)/tb/seq_tb.vvp,failures,1)
+
+logic-run: $(BUILD)/tb/seq_reset.vvp $(BUILD)/tb/seq_tb.vvp
+	$(call vvpcheck,$(BUILD)/tb/seq_reset.vvp,unknown_outputs,0)
+	$(call vvpcheck,$(BUILD)/tb/seq_tb.vvp,failures,0)
 
 $(BUILD)/tb/seq_tb.vvp: tb/seq_tb.sv benches/seq_bench.sv benches/clock_source.sv rtl/seq.sv model/miyal.sv
 	$(call ivcompile,$@,$^)

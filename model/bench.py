@@ -43,6 +43,8 @@ from model import fit, icarus
 from model.fit import FitError
 
 NLEV = 11                       # the cds bench's levels, evenly over its light (MODEL_LEVELS)
+NLEV_WINDOW = 4                 # levels of the window part: its pedestal fit only
+PARTS = ("all", "transfer", "window")
 VSN_RST_GUESS = 0.016           # V above vrst: first guess of the reset level (tt)
 POLY_LOAD = 1e3                 # ohm, noiseless load of the poly check (noise.sp)
 POLY_RANGE = (0.8, 1.25)        # accepted thermal noise of the poly resistor against 4kTR
@@ -75,7 +77,7 @@ class BenchError(Exception):
     pass
 
 
-def environment():
+def environment(part="all"):
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -88,7 +90,7 @@ def environment():
         raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number")
     env["root"] = os.getcwd()
     try:
-        env["nlev"] = int(os.environ.get("MODEL_LEVELS", NLEV))
+        env["nlev"] = int(os.environ.get("MODEL_LEVELS", NLEV_WINDOW if part == "window" else NLEV))
     except ValueError:
         raise BenchError("MODEL_LEVELS is not a whole number")
     if env["nlev"] < 4:
@@ -460,7 +462,11 @@ def shutter(env, params):
     return window, model, transistors, len(ttimes)
 
 
-def figures(env):
+def figures(env, part="all"):
+    """part "transfer": the transfer, noise and the model on the cds bench's
+    light (fit_err_pct, dr_db); "window": the window fitted on the driver and
+    column, with the model's and the transistors' FWHM and peak, on a
+    shorter transfer for the pedestals; "all": both."""
     values = {}
     with open(env["SIGNOFF_NETLIST"]) as handle:
         cds_gain = fit.cds_gain_of_netlist(handle.read())
@@ -482,7 +488,20 @@ def figures(env):
                    "temp_k": env["temp_k"]})
     vsn_rst = vrst + params["ped_mr"]
 
-    # ---- noise at the storage node ----
+    if part != "window":
+        noise_figures(env, values, params, caps, vsn_rst, cds_gain)
+    if part != "transfer":
+        window_figures(env, values, params)
+    if part != "window":
+        model_figures(env, values, params, records, charges)
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["cpu_s"] = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    return values, params
+
+
+def noise_figures(env, values, params, caps, vsn_rst, cds_gain):
+    """Noise at the storage node and dr_db, into values."""
     phases, gains, poly_ratio = noise(env, vsn_rst, 1 / cds_gain)
     if not POLY_RANGE[0] <= poly_ratio <= POLY_RANGE[1]:
         raise BenchError(f"the kit's poly resistor makes {poly_ratio:.3g} of 4kTR's noise")
@@ -510,7 +529,9 @@ def figures(env):
     params["noise_read"] = math.sqrt(read["total"])
     values["dr_db"] = fit.dr_db(total)
 
-    # ---- window timing on the driver and column, model and transistor shutter ----
+
+def window_figures(env, values, params):
+    """Window timing on the driver and column, model and transistor shutter."""
     window, model, transistors, count = shutter(env, params)
     values.update({f"edge_{key}_ps": value * 1e12 for key, value in window["timing"].items()})
     values.update({f"fit_{key}_ps": params[key] * 1e12 for key in window["timing"]})
@@ -526,7 +547,9 @@ def figures(env):
     values["fwhm_diff_ps"] = (values["fwhm_model_ns"] - values["fwhm_transistors_ns"]) * 1e3
     values["peak_diff_pct"] = values["peak_model_pct"] - values["peak_transistors_pct"]
 
-    # ---- the model on the cds bench's light ----
+
+def model_figures(env, values, params, records, charges):
+    """The model on the cds bench's light: fit_err_pct, into values."""
     vvp = build_model(env, "model_fit", ["rtl/seq.sv", "model/miyal.sv", "model/tb_fit.sv"])
     params["vos"] = 0.0
     vout0, _ = run_model(env, vvp, charges, params)
@@ -547,16 +570,17 @@ def figures(env):
         for k in range(len(records)):
             handle.write(f"{k},{charges[k] * 1e15:.4f},{x[k]:.6f},{y[k]:.6f},{vout[k]:.6f},"
                          f"{(vout[k] - y[k]) / span * 100:.4f}\n")
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["cpu_s"] = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
-    return values, params
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    part = argv[0] if argv else "all"
+    if len(argv) > 1 or part not in PARTS:
+        print(f"model bench: usage: python3 -m model.bench [{'|'.join(PARTS)}]", file=sys.stderr)
+        return 2
     try:
-        env = environment()
-        values, params = figures(env)
+        env = environment(part)
+        values, params = figures(env, part)
     except (BenchError, FitError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -54,7 +54,10 @@ while k < nlev
   let lv = 10*k/(nlev - 1)
   alterparam level = $&lv
   reset
-  tran 0.5n $&t_stop
+* Steps of at most 2 ns, not the cds bench's 0.5 ns: the read-out's out
+* moved by 0.06 mV at most (doc/failures.md 6.8), and the model bench's
+* planted fault reruns this deck at every corner in turn.
+  tran 0.5n $&t_stop 0 2n
   wrdata transfer_level_$&k v(xcol.xlive.sn1) v(col) v(out)
   destroy all
   setplot const

@@ -521,3 +521,10 @@ def test_bench_circuit_takes_the_decks_circuit():
     for name in ("model_bench_deck_noctl.sp", "model_bench_deck_missing.sp", "no_such_deck.sp"):
         with pytest.raises(bench.BenchError):
             bench.bench_circuit(env, os.path.join("tests", "cases", name))
+
+
+def test_bench_part_must_be_known(capsys):
+    from model import bench
+    assert bench.main(["transfers"]) == 2
+    assert bench.main(["transfer", "window"]) == 2
+    assert "usage" in capsys.readouterr().err

@@ -717,3 +717,17 @@ signoff/miyal.toml. Run on copies of 74a3636: the one-flop synchroniser fails "r
 (edge 5), the half-clock acknowledge fails "start late in a frame's first clock period" (2 frames),
 both with failures = 1 and make's exit 2, and the old bench gave failures = 0 for both; the gate on
 clk_req gives gate_enable_async = 1 from a flow run (0 for the design).
+
+### 6.8 CI at 41 minutes, and logic faults not caught
+The whole CI run of 47b7785 ended with SIGNOFF FAIL on miyal after 2,464 s. The three logic faults
+were not caught: `make logic` now exits non-zero when the bench reports failures, and signoff takes
+no figure from a command that exits non-zero, so each faulted run gave no value rather than a
+failing one. signoff runs the logic bench through `make logic-run`, which prints the same figures
+and fails only when one is missing; `make logic` still fails on a reported failure. The faults took
+1,166 s: the planted fault on model_fit reran the model bench at each corner in turn, 274 to 350 s
+each. The model bench is now two: model (capacitances, the transfer on the cds bench's circuit,
+.noise, fit_err_pct and dr_db) and model_window (the window fit and the shutter beside the
+transistors', on a 4-level transfer for the pedestals, with a stretch row on the model's peak). The
+transfer's level runs allow steps of up to 2 ns: on a copy of that run's transfer deck at tt with
+four levels, the read-out's final output moved by at most 0.057 mV and the run took 41 s instead
+of 66 s.
