@@ -92,7 +92,10 @@ corner.
 
 ## 4. Model bench
 
-`python3 -m model.bench`, run by signoff at each corner, in $SIGNOFF_DIR, with the corner's
+`python3 -m model.bench PART`, run by signoff at each corner as two benches: model (PART transfer:
+caps, transfer and noise decks, fit_err_pct and dr_db) and model_window (PART window: caps, a
+4-level transfer for the pedestals, the shutter decks, the model's FWHM and peak beside the
+transistors'); with no PART it runs both. Each runs in $SIGNOFF_DIR, with the corner's
 $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST (pixel2 and shdrv_out as extracted, load8,
 shdrv_pre, decap, bias, colsrc, cds, ota). Four decks, each one ngspice run on one thread (the
 shutter deck runs in up to four batches). The transfer and shutter decks take their circuit from the
@@ -313,4 +316,7 @@ transistors give 0.360 %, 0.847 ns and 86.0 %.
   (a few mV).
 - The noise is an estimate from .noise (no periodic noise analysis), integrated from 0.5 MHz; kT/C
   uses the small-signal capacitances of caps.sp.
-- The bench takes 7 to 8 minutes a corner on one core; slow_cold was not run with it.
+- The table above was made by the single bench of 44e6c67 to 11507be, 7 to 8 minutes a corner on
+  one core. Since doc/failures.md 6.8 it is two benches, model (about 2 minutes a corner, its
+  transfer at steps of up to 2 ns) and model_window (about 3 minutes); the whole CI run of 93f0ba9
+  gives their figures at all four corners in the README's table.

@@ -68,3 +68,29 @@ The table below gives each case of the review of the revised plan with its run a
 | P4 | shutter and edges benches print the vdrv droop; the bank was sized from the opening charge measured at fast_hot (25 pC). | 1.72 to 2.56 % (budget 3 %). |
 | P5 | Recorded run: `signoff sim signoff/miyal.toml shutter --corner fast_hot --at vcmd=3.0`, the commands high at 3.0 V with vdrv at 3.6 V. | FWHM 0.740 ns, peak 102.9 %, M2 lag 10.8 ps, G1/G2 delay difference 6.0 ps; with 3.3 V commands 0.741 ns, 102.8 %, 11.1 ps and 6.6 ps. |
 
+
+## 5. Review of the third landing
+
+The table below gives each finding of the review of the third landing with its test or run and
+the result. "CI run" is the whole `.ci/run` of 93f0ba9 on a clean clone; other runs name their
+commit. Q6 and Q7 are not built yet and stand in signoff/pending with the review's figures.
+
+| id | test or run | result |
+|---|---|---|
+| Q1 | signoff/core.toml rows pd_aperture and pixel_shield from layout/figures.py (command bench core_optics); planted fault pixel_metal_plate (a Metal1 plate over both junctions). | CI run: pd_free_pct 96.42 % (limit 80 %; Metal1 to TopMetal2 over the n+ under the diode marker), shield_pct 100 % (limit 95 %; transistor active and MIM plates under Metal5, TopMetal1 or TopMetal2); the fault fails pd_aperture; LVS matches dantenna 5 x 5 um on both pixels. The junction keeps its silicide (pending row pd_silicide). Extracted Cd about 76.7 fF (74.7 fF before). Shutter at tt on the new extraction: FWHM 0.7561 ns, peak 96.22 % in the CI run. |
+| Q2 | model bench: the transistor transfer on benches/cds.sp's circuit, light and 11 levels; a 21-level comparison at fast_hot (doc/model.md 5.2). | CI run fit_err_pct: 0.061, 0.140, 0.080 and 0.098 % at tt, slow_hot, slow_cold and fast_hot (limit 1 %); Cs drawn at Cf's size fails it. 21 levels at fast_hot (commit 11507be): worst 0.089 % of full scale. A dark window lifts the store by 51.1 mV at fast_hot in the bench, as in the cds bench. |
+| Q3 | model_window bench at every corner: the window's edges, swallow limits, drain and share fitted on the driver and column, the model's FWHM and peak beside a transistor sweep (stretch row model_window_peak). | CI run, peak model less transistors: +0.57, +3.14, +1.35 and +0.74 points at tt, slow_hot, slow_cold and fast_hot (transistors 96.61, 83.03, 90.23 and 98.40 %). The FWHM equals the transistors' by the fit of M1's and M2's effective edges (doc/failures.md 5.6). |
+| Q4 | shutter benches read 3.2 ns after drn's fall (shutter_leak 8 ns after the close) and print pd_unsettled_mv; recorded read-instant runs (doc/failures.md 1.15). | Read at 0.8 ns: a 12.75 mV tail at tt (1.4 % of full scale); at 3.2 ns: 0.00 mV, pd within 0.09 mV of its dark level. leak_after 0 at every corner in the CI run (0.0100 to 0.127 % before). |
+| Q5 | shutter's held-open reference closes through the same G2 edge (3 ns window, pulse 1 ns after the opening); the bench prints kick_dark_mv, kick_lit_mv and kick_diff_pct. | CI run peak: 96.22, 82.98, 90.16 and 98.35 % at tt, slow_hot, slow_cold and fast_hot (limit 80 %; 100.1, 86.1, 93.3 and 102.8 % with the old reference and read); FWHM 0.756, 0.846, 0.797 and 0.741 ns. Kick's dependence on the stored level: 74.7 mV dark and 43.9 mV lit at tt, 3.43 % of full scale; 2.81, 2.78 and 4.31 % at slow_hot, slow_cold and fast_hot. |
+| Q8 | layout/core.py prints the narrowest driver strap's peak current density at 50 mA, with the strap resistances in its comments (doc/failures.md 4.8). | 3.12 mA/um on an NMOS drain column (42 mA/um on the Metal2 bus before); output bus about 0.23 ohm row end to pin (4.5 ohm before). driver_rise 103.9 ps at slow_hot (limit 150 ps). |
+| Q9 | wake bench prints frame_diff_mv (frame 1 less frame 2 in the middle of the first valid window) and bias_low_v (the bias lines' lowest level from the first turn-on); a deck of the channel without the sequencer for every node's lowest level (doc/failures.md 1.16 and 3.9). | Cause of the 0.51 mV: the driver's first window after the operating point came 1.9 ps later and the pulses sat on the response's flank. CI run: frame_diff_mv -0.0237 at slow_hot and -0.0004 at slow_cold (-0.51 mV at slow_cold before); bias_low_v -3.7 and -3.4 mV; wake_us 0.8021 us at both. Every node of the blocks within -34 mV at turn-on at slow_cold (vbn -263 mV, OTA x and n1 -601 mV before). |
+| Q10 | model bench noise breakdown counts vref's 10 kohm and the IREF generator. | CI run: vref 0.082 to 0.094 mV, IREF 0.050 to 0.063 mV; total 0.381, 0.399, 0.336 and 0.434 mV; dr_db 67.47, 67.06, 68.55 and 66.33 dB at tt, slow_hot, slow_cold and fast_hot (limit 60 dB, stretch 66 dB). Filters that buy the margin back are recorded in doc/model.md 5.1, not built. |
+| Q11 | logic bench: the storage resets' release at the sixth clock edge after rst_n, and starts 1 ns either side of the end of a frame's first clock period; flow/gate_check.py on the routed netlist (row clock_gate_enable); `make logic` fails on failures. Planted faults reset_sync_one_flop, start_ack_half_clock, clock_gate_async_enable. | CI run: failures 0, gate_enable_async 0; the three faults: each fails its row (logic_bench for the first two, clock_gate_enable for the third). The old bench gave failures = 0 for the first two (doc/failures.md 6.7). |
+| fringe | hold bench with the kit's gate-to-contact fringe restored (pre_layout=1) in a copy of the extracted netlist, tt and fast_hot (doc/failures.md 2.16). | Window pedestal 84.0 mV as extracted, 96.3 mV with the fringe at fast_hot; the dark store stays 146.7 mV below the well. Nothing needed mending. |
+
+## 6. Review of the plan revised for Q1 to Q11
+
+| id | test or run | result |
+|---|---|---|
+| P6 to P9 | none yet: they come with the window (P6, P7) and the power-gated sequencer (P8, P9). | Listed in signoff/pending with the review's figures. |
+| P10 | n-well ring at vdd around MK and MS; layout/core.py prints the spacing; layout/diffusion.py estimates the share of pd's charge that n+ on sn collects (doc/failures.md 4.7). | Aperture to MK's drain 13.15 um, every n+ on sn inside the ring. Estimate 0.057 % at 550 nm and 1.16 % at 850 nm (0.34 % and 6.0 % without the ring, old MK); the 850 nm figure is over the 1 % leak limit and stands in signoff/pending. |
