@@ -19,7 +19,7 @@ The table below gives each finding of the first review with its test or run and 
 |---|---|---|
 | D1 | shutter and shutter_leak at every corner (CI run). Recorded run: `signoff sim signoff/miyal.toml shutter --corner tt --at tskew=-1e-10` and `--at tskew=1e-10`, which move smp_n's falling command 100 ps earlier and later than drn's rise. | Earlier: M2 lag -74 ps, FWHM 0.729 ns, peak 104.1 %. As designed (CI run): lag 31 ps, 0.729 ns, 103.5 %. Later: lag 132 ps, 0.732 ns, 101.3 %. With M2 off while armed, the leak before the opening is 0.007 to 0.010 % at every corner (CI run). A 100 ps shift either way moves the FWHM by 3 ps at tt. |
 | D2 | tests/test_shutter.py: a planted constant pedestal of 70 mV cancels in the dark subtraction; a missing no-pulse run and a garbled line fail. | All cases pass. |
-| D3 | wake bench at slow_hot and slow_cold (CI run). Recorded runs: `signoff sim signoff/miyal.toml wake --corner slow_hot --at bias_clks=2` and `--at bias_clks=0`. | wake_us 0.771 us at slow_hot and at slow_cold (limit 1 us). With bias_clks = 2, 0.611 us, still met: the bias restarts within the 200 ns auto-zero phase, so a cut to 2 clocks does not fail the figure. With bias_clks = 0 (no bias phase), 1.111 us, missed: pixel 0's output stays more than 1 mV from the reference and only pixel 1's counts. The bench can fail, and the default of 10 clocks leaves the margin of the first run. The first version of the bench compared the held reference with the first frame after power-up, which starts from the operating point; that frame read 30 mV off, so the bench now reads and discards one frame first. |
+| D3 | wake bench at slow_hot and slow_cold (CI run). Recorded runs: `signoff sim signoff/miyal.toml wake --corner slow_hot --at bias_clks=2` and `--at bias_clks=0`. | wake_us 0.771 us at slow_hot and at slow_cold (limit 1 us). The recorded runs, repeated on the present channel (commit e2dcc28, slow_hot, schematic with pixel2 and shdrv_out extracted): with bias_clks = 2, pixel 0's first read is 3.39 mV from the reference (frame_diff_mv) and wake_us 1.182 us, missed; with bias_clks = 0 (no bias phase), 19.6 mV and 1.143 us, missed. In both only pixel 1's read settles within 1 mV. The bench can fail, and the datasheet gives bias_clks at least 10, the count of the wake-up figure (0.802 us, L8). On the first channel, 2 clocks gave 0.611 us and 0 gave 1.111 us. The first version of the bench compared the held reference with the first frame after power-up, which starts from the operating point; that frame read 30 mV off, so the bench now reads and discards one frame first. |
 | D4 | pd bench counts vdd, vdrv and vddd from a transient after a frame, at fast_hot. | CI run, fast_hot: 0.437 uA in all (vdd 0.017 uA, vdrv 0.353 uA, vddd 0.067 uA), limit 2 uA. The synthesized sequencer is not in the bench yet: d_cosim draws no supply current. signoff/pending lists it. |
 | D5 | The shutter bench prints D1's reverse bias (`d1_reverse_v`); the pd bench prints the vddd current alone (`ipd_vddd_ua`). | d1_reverse_v equals VDD at every corner (3.3 V at tt). The pd bench reads 0.067 uA on vddd alone at fast_hot (CI run), so no level shifter crowbars its input side. |
 | D6 | cds bench at fast_hot prints the hold droop (`droop_pct`, % of full scale) at pixel 1's real hold time. | CI run: 1.26 % of full scale at fast_hot, 0.17 % at tt, 0.04 % at slow_hot, 0.16 % at slow_cold, against a budget of 0.1 %. The INL row still holds (0.64 % at fast_hot). The cause and three attempts are in doc/failures.md (2.9); the third met the budget (0.047 %) but moved three driver budgets further out and is not taken. The miss stands in signoff/pending. |
