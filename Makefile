@@ -123,15 +123,21 @@ KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temporary folder and deletes them once imported, so two klayout runs at
+# once (signoff builds the planted faults side by side) can delete each other's
+# files. Each run gets a temporary folder of its own.
+klayout_run = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status
+
 # prints pixel2's aperture, shield and well-ring figures and the driver's
 # strap current density
 layout:
-	$(KLAYOUT) -zz -r layout/core.py
+	@echo $(KLAYOUT) -zz -r layout/core.py; $(call klayout_run,layout/core.py)
 	$(PYTHON) layout/figures.py $(BUILD)/layout/pixel2.gds
 
 # layout picture, build/layout/core_layout.png; make plots captions it into doc/
 layout-png: layout
-	$(KLAYOUT) -zz -r layout/core_png.py
+	@echo $(KLAYOUT) -zz -r layout/core_png.py; $(call klayout_run,layout/core_png.py)
 
 # ---- the model's long records, outside CI: results in build/model_long.txt ----
 # The model alone, with its typical defaults, or with a model bench run's fit:
@@ -141,7 +147,7 @@ model-long:
 
 # bounding boxes of the drawn cells, build/layout/core_size.txt
 layout-size: layout
-	$(KLAYOUT) -zz -r layout/core_size.py
+	@echo $(KLAYOUT) -zz -r layout/core_size.py; $(call klayout_run,layout/core_size.py)
 
 # ---- datasheet: plots in doc/ and the generated tables, from run folders ----
 # RUN is one or more run folders of one commit: a whole run (build/signoff/miyal

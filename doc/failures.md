@@ -731,3 +731,12 @@ transistors', on a 4-level transfer for the pedestals, with a stretch row on the
 transfer's level runs allow steps of up to 2 ns: on a copy of that run's transfer deck at tt with
 four levels, the read-out's final output moved by at most 0.057 mV and the run took 41 s instead
 of 66 s.
+
+### 6.9 Planted layout fault lost to a race in the kit's PCell library
+The whole CI run of a6ec4ba ended with SIGNOFF FAIL on core: the build of the planted fault
+pixel_metal_plate failed with FileNotFoundError on /tmp/ptap1_code_pre.py, so the fault counted as
+not caught. The kit's PCell library writes each preprocessed module to a fixed name in the
+temporary folder and deletes it once imported; signoff builds the two layout faults side by side,
+and one klayout run deleted the other's file. Four `make layout` runs at once in clones of a6ec4ba
+failed once in four. Fix: the Makefile runs each klayout in a temporary folder of its own (TMPDIR
+from mktemp); four at once, three times over, then built all twelve.
