@@ -125,8 +125,9 @@ export KLAYOUT_PATH
 
 # The kit's PCell library writes its preprocessed modules under fixed names in
 # the temporary folder and deletes them once imported, so two klayout runs at
-# once (signoff builds the planted faults side by side) can delete each other's
-# files. Each run gets a temporary folder of its own.
+# once can delete each other's files (a planted layout fault's build failed so
+# in a whole CI run; doc/failures.md 6.9). Each run gets a temporary folder of
+# its own.
 klayout_run = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 # prints pixel2's aperture, shield and well-ring figures and the driver's

@@ -186,7 +186,7 @@ that restart counts in the wake-up time.
 | rst_n | in | asynchronous reset, active low; released through a two-flop synchroniser. While low, both storage resets are on (armed) and clk_req is high; after release the sequencer arms both pixels for three clocks and goes idle |
 | start | in | asynchronous, captured by a flop clocked by start itself, so the clock may be stopped; see the start rules below |
 | hold | in | asynchronous; keeps the bias on while idle (bias_en follows it through a synchroniser; a change raises clk_req) |
-| bias_clks[7:0] | in | bias settling clocks before the first read. At least 10 after power-down, the value of the wake-up figure; with 0 or 2, pixel 0's first read after power-down misses the 1 mV settling. 0 skips the phase |
+| bias_clks[7:0] | in | bias settling clocks before the first read. At least 10 after power-down, the value of the wake-up figure; with 0 or 2, pixel 0's first read after power-down misses the 1 mV settling at slow_hot (doc/review.md D3). 0 skips the phase |
 | bias_en, az, smp | out | bias enable, CDS auto-zero, CDS sample switch |
 | prst_n[1:0], rsel_n[1:0] | out | storage reset and row select of each pixel |
 | valid, busy | out | output valid (one clock a pixel); frame in progress, the arming at its end included |

@@ -736,7 +736,7 @@ of 66 s.
 The whole CI run of a6ec4ba ended with SIGNOFF FAIL on core: the build of the planted fault
 pixel_metal_plate failed with FileNotFoundError on /tmp/ptap1_code_pre.py, so the fault counted as
 not caught. The kit's PCell library writes each preprocessed module to a fixed name in the
-temporary folder and deletes it once imported; signoff builds the two layout faults side by side,
-and one klayout run deleted the other's file. Four `make layout` runs at once in clones of a6ec4ba
+temporary folder and deletes it once imported; the two layout faults' builds overlapped (both
+took 5 s together), and one klayout run deleted the other's file. Four `make layout` runs at once in clones of a6ec4ba
 failed once in four. Fix: the Makefile runs each klayout in a temporary folder of its own (TMPDIR
 from mktemp); four at once, three times over, then built all twelve.
